@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------
+# Makefile   Views, tests and sign-off of the Ipdex library
+# ----------------------------------------------------------------------
+
+CELLS    = INVBB_1 INVBB_4 TIEBB TAPBB ENDBB FILLBB
+ENDCAPS  = ENDBB
+
+ifeq ($(PDK_ROOT),)
+$(error set PDK_ROOT to the folder that holds ihp-sg13g2)
+endif
+MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+TCLSH    ?= tclsh
+
+MAG      = $(foreach cell,$(CELLS),build/mag/$(cell).mag)
+GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+LEF      = $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/ipdex_site.lef
+
+export PDK_ROOT
+
+.PHONY: all layout views lef edges ring-modes test tests signoff clean
+
+# ----------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------
+
+all: layout lef edges
+
+# The generated layouts and LEF are committed; these targets renew them.
+layout: $(MAG)
+	for cell in $(CELLS); do cp build/mag/$$cell.mag cells/$$cell/$$cell.mag; done
+
+lef: views
+	cp $(LEF) lef/
+
+views: $(GDS) $(LEF)
+
+define cell_rules
+build/mag/$(1).mag: cells/$(1)/$(1).tcl scripts/template.tcl scripts/generate.tcl
+	GENERATOR=$$< OUT=build $(MAGIC) scripts/generate.tcl </dev/null >build/$(1).generate.log 2>&1 \
+	    || { cat build/$(1).generate.log; exit 1; }
+
+build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).mag cells/$(1)/$(1).cdl scripts/views.tcl
+	mkdir -p build
+	MAG=$$< OUT=build $(MAGIC) scripts/views.tcl </dev/null >build/$(1).views.log 2>&1 \
+	    || { cat build/$(1).views.log; exit 1; }
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+build/lef/ipdex_site.lef: tech/ipdex_site.lef
+	mkdir -p build/lef
+	cp $< $@
+
+# pSD and NWell lower edges at both sides of every cell
+edges: $(GDS)
+	$(PYTHON) scripts/edges.py $(foreach cell,$(ENDCAPS),--endcap $(cell)) --rst doc/edges.rst $(GDS)
+
+# ----------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------
+
+# One and three edges in a 101-stage ring of the extracted INVBB_1, at tt
+RING_MODES = build/study/ring_modes
+
+ring-modes: cells/INVBB_1/INVBB_1.mag cells/INVBB_1/INVBB_1.cdl benches/ring_modes.sp
+	signoff extract signoff/ipdex.toml INVBB_1
+	mkdir -p $(RING_MODES)
+	printf '.lib %s/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n' "$(PDK_ROOT)" \
+	    > $(RING_MODES)/models.inc
+	printf 'osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s\n' \
+	    "$(PDK_ROOT)" psp103.osdi "$(PDK_ROOT)" psp103_nqs.osdi > $(RING_MODES)/.spiceinit
+	cp build/extracted/INVBB_1.spice $(RING_MODES)/ring_inverter.inc
+	cd $(RING_MODES) && ngspice -b $(CURDIR)/benches/ring_modes.sp > ring_modes.log 2>&1 \
+	    || { cat ring_modes.log; exit 1; }
+	grep -E '^[a-z_]+ += ' $(RING_MODES)/ring_modes.log
+
+# ----------------------------------------------------------------------
+# Test and sign-off
+# ----------------------------------------------------------------------
+
+tests: $(GDS)
+	$(TCLSH) tests/all.tcl
+
+signoff: $(MAG) $(LEF)
+	signoff run signoff/ipdex.toml
+
+# Own tests, the edge check and sign-off all run before the verdict, so
+# one failure does not hide another, and the verdict is the last line.
+test: $(MAG) $(GDS) $(LEF)
+	@status=0; \
+	$(TCLSH) tests/all.tcl || status=1; \
+	$(PYTHON) scripts/edges.py $(foreach cell,$(ENDCAPS),--endcap $(cell)) $(GDS) || status=1; \
+	echo; echo "Pending (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^ *$$'; echo; \
+	signoff run signoff/ipdex.toml || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

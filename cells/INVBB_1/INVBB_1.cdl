@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------
+* INVBB_1.cdl   Schematic of the 1 x inverter
+* ----------------------------------------------------------------------
+
+.SUBCKT INVBB_1 A Y VDD VSS VBN
+*.PININFO A:I Y:O VDD:B VSS:B VBN:B
+MP0 Y A VDD VDD sg13_lv_pmos w=960n l=130n m=1
+MN0 Y A VSS VBN sg13_lv_nmos w=740n l=130n m=1
+.ENDS

@@ -1,0 +1,136 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst   Findings of the plan reviews and their cover
+.. ----------------------------------------------------------------------
+
+===============
+ Design review
+===============
+
+1. Sources
+==========
+
+The plan had one round of review, which found DR-1 to DR-7, and DR-8 and
+DR-9 came from a trial layout drawn afterwards. A second review read the plan
+and the specification again and raised cases numbered R2-1 onwards. This
+table states for each finding the case that fails, the fix taken and what
+covers it in this repository today. A cover that is not built yet is named
+with the pending row that holds it.
+
+2. Findings
+===========
+
+The findings are listed below in the order of their numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 27 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - The crowbar row, a mean VDD current over the gap between A and B
+       evaluating in D4XOR2, could not tell the A-gated precharge fault from
+       the good cell, because the keeper restores the shared charge and no
+       input order gives a static path to VSS.
+     - The crowbar figure is the mean VSS current from t0 + 0.5 ns to
+       t0 + 2 ns, with a limit locked only after the good and faulted cells
+       are measured at every corner. The fault is also caught where it
+       really breaks, by ``logic`` and the row null_return.
+     - Not built yet. D4XOR2, ``benches/sequence.sp`` and the fault stand in
+       ``signoff/pending`` as ``ipdex:spec:null_return``,
+       ``brief:bench:crowbar`` and ``brief:fault:d4xor2_precharge_on_a``.
+   * - DR-2
+     - high
+     - Two rows sharing VDD merge their NWells into one 5.28 um wide well,
+       under which the kit's deck generates nBuLay, leaving same-net gaps of
+       0.16 um to the drawn nBuLay (NBL.b).
+     - The drawn nBuLay runs up to the NWell's upper edge and merges with the
+       flipped row's. DR-9 moved that edge from 5.04 to 5.35.
+     - Signoff ``abutment``, which passes on every pair in every flip in this
+       run. The routed block is not built yet (``ipdex:routed``).
+   * - DR-3
+     - high
+     - Magic generates pSD only around p-diffusion, so no cell had its pSD
+       edge at 2.40 and pSD.b failed between abutted cells.
+     - A ``MASKHINTS_PSD`` rectangle from 2.40 to 5.35 across each cell,
+       written into the ``.mag`` text because the ``property`` command saves
+       it empty, with every p-diffusion starting at 2.71.
+     - Signoff ``drc`` and ``abutment``, and ``scripts/edges.py`` in
+       ``make test``, which measures both edges at both sides of every cell's
+       GDS (``doc/template.rst`` section 7) and has its own cases in
+       ``tests/edges.test``.
+   * - DR-4
+     - medium
+     - Metal5 is horizontal in the kit's technology LEF, so Metal5 straps run
+       parallel to the rails and leave the VSS rails of two rows unjoined.
+     - Vertical TopMetal1 straps for VDD and VSS, and VBN straps on Metal4,
+       with the Metal2 via pad at the VSS rail 0.26 um clear of the VBN
+       tracks.
+     - Not built yet. The routed block and its LVS stand in
+       ``signoff/pending`` as ``ipdex:routed`` and ``brief:block:routed``.
+   * - DR-5
+     - medium
+     - The bias rule chose FBB at a few pA of junction current, near
+       +0.14 V, and gave no bound for RBB inside the sweep.
+     - FBB is the largest VBN at which INVBB_1's NMOS junction current stays
+       within its own off-state leakage at 0 V. RBB is bounded by VDB_MAX and
+       by 1 uA in the VBN pad diode at 125 C.
+     - Not built yet. ``char/bias_study.tcl`` and the two bias corners stand
+       in ``signoff/pending`` as ``brief:study:bias``,
+       ``brief:corner:tt_fbb`` and ``brief:corner:tt_rbb``.
+   * - DR-6
+     - high
+     - Sweeping every side state over a 7 by 7 grid at six corners did not
+       fit 60 minutes of CI on 8 cores, and far less on 2.
+     - One job per cell, corner and arc, with the slowest side state found at
+       three grid points and then swept alone over 5 by 5, four corners, and
+       a CI time measured on 8 and 2 cores by each issue that adds cells or
+       corners.
+     - ``doc/datasheet.rst`` section 3 gives the CI time of this issue's
+       runs, which hold no characterisation yet. The characterisation budget
+       is measured when it is built (``brief:liberty:tt_vbn0``).
+   * - DR-7
+     - low
+     - Keepers sized at ss lose about 19 times their margin to NMOS leakage
+       at ff, 1.32 V, 125 C with forward bias, which no corner of the plan
+       showed.
+     - Keepers are sized at that leakage corner, and a bench holds every
+       dynamic node for 1 us there with at most 100 mV of droop.
+     - Not built yet. ``benches/keeper.tcl`` stands in ``signoff/pending``
+       as ``brief:bench:keeper``.
+   * - DR-8
+     - high
+     - A 1.44 um cell whose NWell and nBuLay stop at its sides is read by
+       Magic as a pnpMPA island in place of its PMOS, and fails LVS.
+     - NWell and nBuLay run 0.48 um past each side of every cell, VDD is a
+       port label on the NWell and VBN a plain label on the isolated well.
+     - Signoff ``lvs``, which matches INVBB_1, INVBB_4, TIEBB, TAPBB, ENDBB
+       and FILLBB in this run.
+   * - DR-9
+     - medium
+     - Magic writes nBuLay under the whole NWell of TAPBB, up to 5.35, which
+       left 0.31 um notches against neighbours whose nBuLay stopped at 5.04
+       (NBL.b).
+     - Every cell draws nBuLay up to 5.35.
+     - Signoff ``drc``, with each cell between taps and end caps, and
+       ``abutment``, which both pass in this run.
+   * - R2-1
+     - high
+     - RING_INV1 and RING_INV4 are 101 plain inverters with no way to stop
+       them. On silicon the supply ramp gives no defined start, and an odd
+       number of edges other than one can circulate, so the divider may
+       read three times the predicted frequency.
+     - One stage of each ring becomes a NAND whose enable is held low at
+       power-up. The NAND joins the library, its delay joins the prediction,
+       and the bench starts the ring through the enable.
+     - The case holds. ``make ring-modes`` runs ``benches/ring_modes.sp``
+       on a 101-stage ring of the extracted INVBB_1 at tt. One edge runs at
+       190.0 MHz, and three edges started 34 stages apart run at 570.2 MHz,
+       3.0006 times as fast, after 32 periods, with their spacing changed by
+       0.05 stages. The rings are not built yet, and the rule stands in the
+       ``brief:cell:RING_INV1`` and ``brief:cell:RING_INV4`` rows of
+       ``signoff/pending``.

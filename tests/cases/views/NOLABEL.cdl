@@ -1,0 +1,6 @@
+* ----------------------------------------------------------------------
+* NOLABEL.cdl   Test schematic with the ports of FILLBB
+* ----------------------------------------------------------------------
+
+.SUBCKT NOLABEL VDD VSS VBN
+.ENDS

@@ -1,0 +1,32 @@
+# Ipdex
+
+Ipdex is a standard-cell library for IHP SG13G2 in dual-rail domino and dual-rail data-driven dynamic logic (D4L). Every NMOS sits in the kit's isolated p-well, over nBuLay and closed by NWell, with its body on a net of its own, VBN, so that body bias can tune the dynamic nodes after fabrication. An arithmetic datapath built from these cells goes on an open shuttle to show whether clockless D4L is worth using in datapaths, beside the same datapath in clocked domino.
+
+All cells share one row template 5.04 um high on a 0.48 um site (`ipdex_site`). Cells carry no well ties of their own. TAPBB ties the NWell to VDD and the isolated well to VBN, ENDBB closes the well at each row end, and FILLBB keeps rails, wells and the VBN track continuous across gaps. `doc/template.rst` gives the template and the rules behind it, and `doc/datasheet.rst` gives the cells.
+
+## Commands
+
+`make` builds every view. It runs each cell's Magic generator (`cells/NAME/NAME.tcl`) into `cells/NAME/NAME.mag`, writes GDS and LEF with `scripts/views.tcl`, copies the LEF to `lef/`, and measures the pSD and NWell edges into `doc/edges.rst`.
+
+`make test` runs the project's own tests (`tests/all.tcl`, which ends with a line 'N passed, N failed'), the edge check, prints `signoff/pending`, and then runs `signoff run signoff/ipdex.toml`.
+
+`.ci/run` installs what these need and runs `make test` with an empty HOME.
+
+## Tools
+
+The project needs the `signoff` command (1.6c), which judges every landing. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
+
+It also uses Magic 8.3, KLayout with its Python module, ngspice 45, OpenROAD, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, and the ihp-sg13g2 kit under `$PDK_ROOT`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `cells/NAME/` | Magic generator and generated layout, CDL schematic, Verilog model |
+| `scripts/` | template procedures, generator runner, view writer, edge measurement |
+| `tech/` | site LEF source |
+| `lef/` | generated LEF views, committed and compared with rebuilt ones |
+| `signoff/` | `ipdex.toml`, the locked `ipdex.limits.toml`, `pending` |
+| `tests/` | tcltest files, `cases/` (the project's own test inputs), `misses` |
+| `benches/` | SPICE decks |
+| `doc/` | datasheet, template, design review, edge table |
