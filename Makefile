@@ -38,6 +38,7 @@ views: $(GDS) $(LEF)
 
 define cell_rules
 build/mag/$(1).mag: cells/$(1)/$(1).tcl scripts/template.tcl scripts/generate.tcl
+	mkdir -p build
 	GENERATOR=$$< OUT=build $(MAGIC) scripts/generate.tcl </dev/null >build/$(1).generate.log 2>&1 \
 	    || { cat build/$(1).generate.log; exit 1; }
 
