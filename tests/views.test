@@ -34,6 +34,18 @@ test views-renumbered {a port numbered out of the schematic's order is refused} 
     helpers::views tests/cases/views/RENUMBERED.mag $out
 } -result {1 {{views: tests/cases/views/RENUMBERED.mag: no port label for VSS (index 2)}}}
 
+test views-unknown-layer {a section of no Magic layer is refused} -body {
+    helpers::views tests/cases/views/UNKNOWN_LAYER.mag $out
+} -result {1 {{views: tests/cases/views/UNKNOWN_LAYER.mag:17: unknown layer 'bogus'}}}
+
+test views-double-port {two labels on one port number are refused} -body {
+    helpers::views tests/cases/views/DOUBLE_PORT.mag $out
+} -result {1 {{views: tests/cases/views/DOUBLE_PORT.mag:25: port 2 is both VSS and VBN}}}
+
+test views-no-hint {a layout without its pSD hint is refused} -body {
+    helpers::views tests/cases/views/NOHINT.mag $out
+} -result {1 {{views: tests/cases/views/NOHINT.mag: property MASKHINTS_PSD is missing}}}
+
 test views-no-variables {the script needs its two variables} -body {
     lassign [helpers::run {*}$helpers::magic scripts/views.tcl] code output
     list $code [helpers::lines $output "views:"]
