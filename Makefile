@@ -12,6 +12,7 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 TCLSH    ?= tclsh
+EDGES    = $(PYTHON) scripts/edges.py $(foreach cell,$(ENDCAPS),--endcap $(cell))
 
 MAG      = $(foreach cell,$(CELLS),build/mag/$(cell).mag)
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
@@ -19,7 +20,7 @@ LEF      = $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/ipdex_site.l
 
 export PDK_ROOT
 
-.PHONY: all layout views lef edges ring-modes test tests signoff clean
+.PHONY: all layout views lef edges ring-modes test clean
 
 # ----------------------------------------------------------------------
 # Build
@@ -55,7 +56,7 @@ build/lef/ipdex_site.lef: tech/ipdex_site.lef
 
 # pSD and NWell lower edges at both sides of every cell
 edges: $(GDS)
-	$(PYTHON) scripts/edges.py $(foreach cell,$(ENDCAPS),--endcap $(cell)) --rst doc/edges.rst $(GDS)
+	$(EDGES) --rst doc/edges.rst $(GDS)
 
 # ----------------------------------------------------------------------
 # Studies
@@ -80,18 +81,12 @@ ring-modes: cells/INVBB_1/INVBB_1.mag cells/INVBB_1/INVBB_1.cdl benches/ring_mod
 # Test and sign-off
 # ----------------------------------------------------------------------
 
-tests: $(GDS)
-	$(TCLSH) tests/all.tcl
-
-signoff: $(MAG) $(LEF)
-	signoff run signoff/ipdex.toml
-
 # Own tests, the edge check and sign-off all run before the verdict, so
 # one failure does not hide another, and the verdict is the last line.
 test: $(MAG) $(GDS) $(LEF)
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
-	$(PYTHON) scripts/edges.py $(foreach cell,$(ENDCAPS),--endcap $(cell)) $(GDS) || status=1; \
+	$(EDGES) $(GDS) || status=1; \
 	echo; echo "Pending (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^ *$$'; echo; \
 	signoff run signoff/ipdex.toml || status=1; \
 	exit $$status

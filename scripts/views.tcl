@@ -15,7 +15,7 @@ proc views::fail {message} {
 
 proc views::read_text {path} {
     if {![file isfile $path]} {
-        fail "$path: no such layout"
+        fail "$path: no such file"
     }
     if {[catch {open $path r} handle]} {
         fail "$path: $handle"

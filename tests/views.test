@@ -16,7 +16,7 @@ test views-good {a template cell gives GDS and LEF} -body {
 
 test views-missing {a missing layout is refused} -body {
     helpers::views tests/cases/views/ABSENT.mag $out
-} -result {1 {{views: tests/cases/views/ABSENT.mag: no such layout}}}
+} -result {1 {{views: tests/cases/views/ABSENT.mag: no such file}}}
 
 test views-garbled {a damaged rect line is refused} -body {
     helpers::views tests/cases/views/GARBLED.mag $out

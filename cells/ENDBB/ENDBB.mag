@@ -26,7 +26,7 @@ port 1 nsew power bidirectional
 flabel metal2 0 48 144 78 0 FreeSans 80 0 0 0 VBN
 port 3 nsew ground bidirectional
 flabel pwell 114 31 192 240 0 FreeSans 80 0 0 0 VBN
-flabel pwell 24 -62 192 -31 0 FreeSans 80 0 0 0 VBN
+flabel pwell 114 -62 192 -31 0 FreeSans 80 0 0 0 VBN
 flabel nwell 0 240 144 504 0 FreeSans 80 0 0 0 VDD
 port 1 nsew power bidirectional
 << properties >>
