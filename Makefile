@@ -2,7 +2,7 @@
 # Makefile   Views, tests and sign-off of the Ipdex library
 # ----------------------------------------------------------------------
 
-CELLS    = INVBB_1 INVBB_4 TIEBB TAPBB ENDBB FILLBB
+CELLS    = INVBB_1 INVBB_4 TIEBB TAPBB ENDBB FILLBB DRXOR2_CK D4XOR2
 ENDCAPS  = ENDBB
 
 ifeq ($(PDK_ROOT),)
@@ -20,7 +20,7 @@ LEF      = $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/ipdex_site.l
 
 export PDK_ROOT
 
-.PHONY: all layout views lef edges ring-modes test clean
+.PHONY: all layout views lef edges ring-modes inverter-fo4 test clean
 
 # ----------------------------------------------------------------------
 # Build
@@ -76,6 +76,33 @@ ring-modes: cells/INVBB_1/INVBB_1.mag cells/INVBB_1/INVBB_1.cdl benches/ring_mod
 	cd $(RING_MODES) && ngspice -b $(CURDIR)/benches/ring_modes.sp > ring_modes.log 2>&1 \
 	    || { cat ring_modes.log; exit 1; }
 	grep -E '^[a-z_]+ += ' $(RING_MODES)/ring_modes.log
+
+# Fan-out-of-four delays of INVBB_1, INVBB_4 and sg13g2_inv_1 on their
+# extracted netlists, at tt unless a point is given (FO4_CORNER=mos_sf ...)
+FO4        = build/study/inverter_fo4
+FO4_CONFIG = signoff/ipdex.toml
+FO4_CELLS  = INVBB_1 INVBB_4 sg13g2_inv_1
+FO4_CORNER = mos_tt
+FO4_SUPPLY = 1.20
+FO4_VBN    = 0
+FO4_TEMP   = 25
+
+inverter-fo4: cells/INVBB_1/INVBB_1.mag cells/INVBB_1/INVBB_1.cdl \
+              cells/INVBB_4/INVBB_4.mag cells/INVBB_4/INVBB_4.cdl benches/inverter_fo4.sp
+	rm -rf $(FO4)
+	mkdir -p $(FO4)
+	signoff extract --to $(FO4) --out $(FO4)/signoff $(FO4_CONFIG) $(FO4_CELLS)
+	printf '.lib %s/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib %s\n' \
+	    "$(PDK_ROOT)" $(FO4_CORNER) > $(FO4)/models.inc
+	printf '.param supply = %s\n.param vbn = %s\n.temp %s\n' \
+	    $(FO4_SUPPLY) $(FO4_VBN) $(FO4_TEMP) > $(FO4)/point.inc
+	printf 'osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s\n' \
+	    "$(PDK_ROOT)" psp103.osdi "$(PDK_ROOT)" psp103_nqs.osdi > $(FO4)/.spiceinit
+	cd $(FO4) && ngspice -b $(CURDIR)/benches/inverter_fo4.sp > inverter_fo4.log 2>&1 \
+	    || { cat inverter_fo4.log; exit 1; }
+	@test "$$(grep -cE '^[a-z0-9_]+_ps = [-+0-9.e]+$$' $(FO4)/inverter_fo4.log)" -eq 6 \
+	    || { cat $(FO4)/inverter_fo4.log; echo "inverter-fo4: six figures expected"; exit 1; }
+	grep -E '^[a-z0-9_]+_ps = ' $(FO4)/inverter_fo4.log
 
 # ----------------------------------------------------------------------
 # Test and sign-off

@@ -43,8 +43,10 @@ filler.
 3. Devices
 ==========
 
-The inverters are sized for the lv devices at 1.20 V with the PMOS 1.3 times
-as wide as the NMOS, where the kit's inverters use 1.5. TIEBB drives
+The inverters are sized for the lv devices at 1.20 V with the PMOS 1.6 times
+as wide as the NMOS, where the kit's inverters use 1.5, so that at tt the
+rise delay of each inverter driving four copies of itself is within 5 % of
+its fall delay (``benches/inverter_fo4.sp``). TIEBB drives
 LO from an NMOS gated by HI, and HI from a PMOS whose gate a diode-connected
 NMOS holds low, so that no gate is tied straight to a rail and the cell has
 one DC state. The table below gives the devices of each cell.
@@ -52,8 +54,8 @@ one DC state. The table below gives the devices of each cell.
 =======  ===========================  ===========================
 Cell     NMOS, w in um                PMOS, w in um
 =======  ===========================  ===========================
-INVBB_1  1 x 0.74                     1 x 0.96
-INVBB_4  4 x 0.74                     4 x 0.96
+INVBB_1  1 x 0.74                     1 x 1.20
+INVBB_4  4 x 0.74                     4 x 1.20
 TIEBB    0.74 pull-down, 0.74 diode   0.96 pull-up
 =======  ===========================  ===========================
 

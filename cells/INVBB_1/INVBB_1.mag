@@ -14,7 +14,7 @@ rect -48 -62 192 -31
 << nmos >>
 rect 64 76 77 150
 << pmos >>
-rect 64 271 77 367
+rect 64 271 77 391
 << ndiff >>
 rect 30 138 64 150
 rect 30 122 37 138
@@ -31,14 +31,20 @@ rect 77 88 88 104
 rect 104 88 111 104
 rect 77 76 111 88
 << pdiff >>
-rect 30 344 64 367
+rect 30 378 64 391
+rect 30 362 37 378
+rect 53 362 64 378
+rect 30 344 64 362
 rect 30 328 37 344
 rect 53 328 64 344
 rect 30 310 64 328
 rect 30 294 37 310
 rect 53 294 64 310
 rect 30 271 64 294
-rect 77 344 111 367
+rect 77 378 111 391
+rect 77 362 88 378
+rect 104 362 111 378
+rect 77 344 111 362
 rect 77 328 88 344
 rect 104 328 111 344
 rect 77 310 111 328
@@ -51,12 +57,14 @@ rect 37 88 53 104
 rect 88 122 104 138
 rect 88 88 104 104
 << pdiffc >>
+rect 37 362 53 378
 rect 37 328 53 344
 rect 37 294 53 310
+rect 88 362 104 378
 rect 88 328 104 344
 rect 88 294 104 310
 << poly >>
-rect 64 367 77 385
+rect 64 391 77 409
 rect 64 225 77 271
 rect 33 218 77 225
 rect 33 202 40 218
@@ -68,10 +76,14 @@ rect 64 58 77 76
 rect 40 202 56 218
 << metal1 >>
 rect 0 482 144 526
-rect 37 344 53 482
+rect 37 378 53 482
+rect 37 344 53 362
 rect 37 310 53 328
 rect 37 289 53 294
-rect 85 344 107 349
+rect 85 378 107 383
+rect 85 362 88 378
+rect 104 362 107 378
+rect 85 344 107 362
 rect 85 328 88 344
 rect 104 328 107 344
 rect 85 310 107 328
@@ -107,7 +119,7 @@ flabel nwell 0 240 144 504 0 FreeSans 80 0 0 0 VDD
 port 3 nsew power bidirectional
 flabel metal1 37 161 59 271 0 FreeSans 80 0 0 0 A
 port 1 nsew signal input
-flabel metal1 85 83 107 349 0 FreeSans 80 0 0 0 Y
+flabel metal1 85 83 107 383 0 FreeSans 80 0 0 0 Y
 port 2 nsew signal output
 << properties >>
 string MASKHINTS_PSD 0 240 144 535

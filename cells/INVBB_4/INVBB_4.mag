@@ -17,10 +17,10 @@ rect 112 76 125 150
 rect 163 76 176 150
 rect 214 76 227 150
 << pmos >>
-rect 61 271 74 367
-rect 112 271 125 367
-rect 163 271 176 367
-rect 214 271 227 367
+rect 61 271 74 391
+rect 112 271 125 391
+rect 163 271 176 391
+rect 214 271 227 391
 << ndiff >>
 rect 27 138 61 150
 rect 27 122 34 138
@@ -58,35 +58,50 @@ rect 227 88 238 104
 rect 254 88 261 104
 rect 227 76 261 88
 << pdiff >>
-rect 27 344 61 367
+rect 27 378 61 391
+rect 27 362 34 378
+rect 50 362 61 378
+rect 27 344 61 362
 rect 27 328 34 344
 rect 50 328 61 344
 rect 27 310 61 328
 rect 27 294 34 310
 rect 50 294 61 310
 rect 27 271 61 294
-rect 74 344 112 367
+rect 74 378 112 391
+rect 74 362 85 378
+rect 101 362 112 378
+rect 74 344 112 362
 rect 74 328 85 344
 rect 101 328 112 344
 rect 74 310 112 328
 rect 74 294 85 310
 rect 101 294 112 310
 rect 74 271 112 294
-rect 125 344 163 367
+rect 125 378 163 391
+rect 125 362 136 378
+rect 152 362 163 378
+rect 125 344 163 362
 rect 125 328 136 344
 rect 152 328 163 344
 rect 125 310 163 328
 rect 125 294 136 310
 rect 152 294 163 310
 rect 125 271 163 294
-rect 176 344 214 367
+rect 176 378 214 391
+rect 176 362 187 378
+rect 203 362 214 378
+rect 176 344 214 362
 rect 176 328 187 344
 rect 203 328 214 344
 rect 176 310 214 328
 rect 176 294 187 310
 rect 203 294 214 310
 rect 176 271 214 294
-rect 227 344 261 367
+rect 227 378 261 391
+rect 227 362 238 378
+rect 254 362 261 378
+rect 227 344 261 362
 rect 227 328 238 344
 rect 254 328 261 344
 rect 227 310 261 328
@@ -105,21 +120,26 @@ rect 187 88 203 104
 rect 238 122 254 138
 rect 238 88 254 104
 << pdiffc >>
+rect 34 362 50 378
 rect 34 328 50 344
 rect 34 294 50 310
+rect 85 362 101 378
 rect 85 328 101 344
 rect 85 294 101 310
+rect 136 362 152 378
 rect 136 328 152 344
 rect 136 294 152 310
+rect 187 362 203 378
 rect 187 328 203 344
 rect 187 294 203 310
+rect 238 362 254 378
 rect 238 328 254 344
 rect 238 294 254 310
 << poly >>
-rect 61 367 74 385
-rect 112 367 125 385
-rect 163 367 176 385
-rect 214 367 227 385
+rect 61 391 74 409
+rect 112 391 125 409
+rect 163 391 176 409
+rect 214 391 227 409
 rect 61 225 74 271
 rect 112 225 125 271
 rect 163 225 176 271
@@ -140,10 +160,13 @@ rect 214 58 227 76
 rect 40 202 56 218
 << metal1 >>
 rect 0 482 288 526
-rect 34 344 50 482
+rect 34 378 50 482
+rect 34 344 50 362
 rect 34 310 50 328
 rect 34 289 50 294
-rect 85 344 107 349
+rect 85 378 107 383
+rect 101 362 107 378
+rect 85 344 107 362
 rect 101 328 107 344
 rect 85 310 107 328
 rect 101 294 107 310
@@ -152,15 +175,19 @@ rect 37 202 40 218
 rect 56 202 59 218
 rect 37 161 59 202
 rect 85 225 107 294
-rect 136 344 152 482
+rect 136 378 152 482
+rect 136 344 152 362
 rect 136 310 152 328
 rect 136 289 152 294
-rect 181 344 203 349
+rect 181 378 203 383
+rect 181 362 187 378
+rect 181 344 203 362
 rect 181 328 187 344
 rect 181 310 203 328
 rect 181 294 187 310
 rect 181 225 203 294
-rect 238 344 254 482
+rect 238 378 254 482
+rect 238 344 254 362
 rect 238 310 254 328
 rect 238 289 254 294
 rect 85 195 203 225

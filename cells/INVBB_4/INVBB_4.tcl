@@ -9,11 +9,11 @@ namespace eval template {
     row_wells
     nwell_port 3
 
-    # devices: four fingers of NMOS 0.74 um and PMOS 0.96 um
+    # devices: four fingers of NMOS 0.74 um and PMOS 1.20 um
     rect ndiff 0.27 0.76 2.61 1.50
-    rect pdiff 0.27 2.71 2.61 3.67
+    rect pdiff 0.27 2.71 2.61 3.91
     foreach x {0.61 1.12 1.63 2.14} {
-        rect poly $x 0.58 [expr {$x + 0.13}] 3.85
+        rect poly $x 0.58 [expr {$x + 0.13}] 4.09
     }
     rect poly 0.33 1.95 2.27 2.25
 
@@ -22,7 +22,7 @@ namespace eval template {
         foreach y {0.88 1.22} {
             contact ndc $x $y
         }
-        foreach y {2.94 3.28} {
+        foreach y {2.94 3.28 3.62} {
             contact pdc $x $y
         }
     }
@@ -35,8 +35,8 @@ namespace eval template {
     }
 
     # output drains joined across the middle
-    rect metal1 0.85 0.83 1.07 3.49
-    rect metal1 1.81 0.83 2.03 3.49
+    rect metal1 0.85 0.83 1.07 3.83
+    rect metal1 1.81 0.83 2.03 3.83
 
     # pins
     pin A 1 signal input  metal1 0.37 1.61 0.59 2.71

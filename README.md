@@ -10,6 +10,8 @@ All cells share one row template 5.04 um high on a 0.48 um site (`ipdex_site`). 
 
 `make test` runs the project's own tests (`tests/all.tcl`, which ends with a line 'N passed, N failed'), the edge check, prints `signoff/pending`, and then runs `signoff run signoff/ipdex.toml`.
 
+`make ring-modes` and `make inverter-fo4` run the studies that `doc/datasheet.rst` and `doc/design_review.rst` quote.
+
 `.ci/run` installs what these need and runs `make test` with an empty HOME.
 
 ## Tools
@@ -23,10 +25,10 @@ It also uses Magic 8.3, KLayout with its Python module, ngspice 45, OpenROAD, Ic
 | Path | Contents |
 |---|---|
 | `cells/NAME/` | Magic generator and generated layout, CDL schematic, Verilog model |
-| `scripts/` | template procedures, generator runner, view writer, edge measurement |
+| `scripts/` | template procedures (strips, vias, mirrored shapes), generator runner, view writer, edge measurement |
 | `tech/` | site LEF source |
 | `lef/` | generated LEF views, committed and compared with rebuilt ones |
 | `signoff/` | `ipdex.toml`, the locked `ipdex.limits.toml`, `pending` |
-| `tests/` | tcltest files, `cases/` (the project's own test inputs), `misses` |
-| `benches/` | SPICE decks |
+| `tests/` | tcltest files, `cases/` (the project's own test inputs), `faults/` (planted faults), `misses` |
+| `benches/` | SPICE decks, and the Tcl benches that signoff runs with their deck templates |
 | `doc/` | datasheet, template, design review, edge table |
