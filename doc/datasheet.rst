@@ -20,52 +20,144 @@ The specification's corners are typical (tt, 1.20 V, 25 C) and slow (ss,
 2. Cells
 ========
 
-The library holds the six cells below. Each area is the figure
-``CELL.area_um2`` of the sign-off run named in section 4, which is the cell's
+The library holds the eight cells below. Each area is the figure
+``CELL.area_um2`` of the sign-off run named in section 6, which is the cell's
 width times the row height. The kit's cells are 3.78 um high, so the
 isolated well costs a third more area for the same width.
 
-=======  ============================  =====  ==========  ===================
-Cell     Function                      Sites  Area, um2   Kit cell, um2
-=======  ============================  =====  ==========  ===================
-INVBB_1  Y = !A                        3      7.2576      sg13g2_inv_1, 5.44
-INVBB_4  Y = !A, four times the drive  6      14.5152     sg13g2_inv_4, 10.89
-TIEBB    HI = 1, LO = 0                4      9.6768
-TAPBB    NWell to VDD, well to VBN     2      4.8384
-ENDBB    row end cap                   3      7.2576
-FILLBB   row fill                      1      2.4192
-=======  ============================  =====  ==========  ===================
+=========  ============================  =====  ==========  ====================
+Cell       Function                      Sites  Area, um2   Kit cell, um2
+=========  ============================  =====  ==========  ====================
+INVBB_1    Y = !A                        3      7.2576      sg13g2_inv_1, 5.44
+INVBB_4    Y = !A, four times the drive  6      14.5152     sg13g2_inv_4, 10.89
+TIEBB      HI = 1, LO = 0                4      9.6768
+TAPBB      NWell to VDD, well to VBN     2      4.8384
+ENDBB      row end cap                   3      7.2576
+FILLBB     row fill                      1      2.4192
+DRXOR2_CK  Y = A ^ B, dual-rail domino   16     38.7072     sg13g2_xor2_1, 14.52
+D4XOR2     Y = A ^ B, dual-rail D4L      14     33.8688     sg13g2_xor2_1, 14.52
+=========  ============================  =====  ==========  ====================
 
 INVBB_1 is as wide as sg13g2_inv_1. TAPBB is the library's tap cell, ENDBB its
 end cap, which is placed mirrored at the right end of a row, and FILLBB its
-filler.
+filler. The kit's XOR2 is a static single-rail gate, so it stands beside the
+dual-rail cells only as a measure of area. D4XOR2 is two sites narrower than
+DRXOR2_CK, because it has no foot and its precharge stacks fit in the PMOS
+band beside the keepers.
 
 3. Devices
 ==========
 
 The inverters are sized for the lv devices at 1.20 V with the PMOS 1.6 times
-as wide as the NMOS, where the kit's inverters use 1.5, so that at tt the
-rise delay of each inverter driving four copies of itself is within 5 % of
-its fall delay (``benches/inverter_fo4.sp``). TIEBB drives
-LO from an NMOS gated by HI, and HI from a PMOS whose gate a diode-connected
-NMOS holds low, so that no gate is tied straight to a rail and the cell has
-one DC state. The table below gives the devices of each cell.
+as wide as the NMOS, where the kit's inverters use 1.5, so that the rise
+delay of each inverter driving four copies of itself is within 5 % of its
+fall delay at tt (section 4). TIEBB drives LO from an NMOS gated by HI, and
+HI from a PMOS whose gate a diode-connected NMOS holds low, so that no gate
+is tied straight to a rail and the cell has one DC state.
 
-=======  ===========================  ===========================
-Cell     NMOS, w in um                PMOS, w in um
-=======  ===========================  ===========================
-INVBB_1  1 x 0.74                     1 x 1.20
-INVBB_4  4 x 0.74                     4 x 1.20
-TIEBB    0.74 pull-down, 0.74 diode   0.96 pull-up
-=======  ===========================  ===========================
+Both XOR2 cells share one pull-down. The A devices sit next to the dynamic
+nodes DH and DL, and the B devices below them, each B device shared by both
+nodes, so that the path that evaluates has the whole B width. DRXOR2_CK adds a
+foot on CK below the B devices and precharges each node through one PMOS on
+CK. D4XOR2 has no foot and precharges each node through two PMOS in series,
+gated by B_L and B_H, so that it precharges exactly while B is null. Each
+dynamic node drives an output inverter, skewed towards the rising output,
+and a keeper gated by that output. The keeper is the narrowest PMOS whose
+diffusion holds a contact without a step, and section 5 gives its margin at
+the leakage corner. The NMOS band of the row holds 1.18 um, which sets the
+widest single NMOS. The cells are sized for a fan-out of four of their own
+kind at tt.
 
-4. Runs
+The table below gives the devices of each cell, with the number of fingers
+where a device has more than one.
+
+=========  ======================================  =====================================
+Cell       NMOS, w in um                           PMOS, w in um
+=========  ======================================  =====================================
+INVBB_1    1 x 0.74                                1 x 1.20
+INVBB_4    4 x 0.74                                4 x 1.20
+TIEBB      0.74 pull-down, 0.74 diode              0.96 pull-up
+DRXOR2_CK  A 4 x 1.18, B 2 x (2 x 1.0),            precharge 2 x 0.50, keeper 2 x 0.30,
+           foot 2 x 1.18, output 2 x 1.18         output 2 x (2 x 1.25)
+D4XOR2     A 4 x 1.18, B 2 x (2 x 1.0),            stack 2 x (1.0 + 1.0 in series),
+           output 2 x 1.18                         keeper 2 x 0.30, output 2 x (2 x 1.25)
+=========  ======================================  =====================================
+
+Every gate is 0.13 um long. The layouts of the two XOR2 cells carry short
+Metal2 pieces inside, which Magic's LEF view writes as one obstruction from
+y = 0.99 um, so each input pin takes its via above that obstruction.
+
+4. Inverter delays
+==================
+
+The table below gives the delay of each inverter driving four copies of
+itself, each copy loaded in turn by four more, with an input slew from a
+stage of the same kind, at tt on the netlists of ``signoff extract``. The
+figures come from ``make inverter-fo4`` on commit 7efaa87.
+
+==============  ==========  ==========
+Cell            Fall, ps    Rise, ps
+==============  ==========  ==========
+INVBB_1         65.6        63.6
+INVBB_4         57.5        55.6
+sg13g2_inv_1    60.5        59.5
+==============  ==========  ==========
+
+INVBB_1 is about 7 % slower than the kit's inverter in this setup, and its
+input carries 14 % more gate area than before its PMOS grew from 0.96 um.
+
+5. Dynamic cells
+================
+
+The benches of the specification's rows judge the sequencing of D4XOR2 and
+the keepers of both XOR2 cells on the extracted netlists. In the sequence
+bench each output of D4XOR2 drives the B_H inputs of four D4XOR2 and every
+input edge is a 40 ps ramp. The table below gives the figures at each
+corner, from the sign-off run named in section 6.
+
+==========================================  ===========  ===========  =========
+Figure                                      tt_vbn0      ss_vbn0      Limit
+==========================================  ===========  ===========  =========
+Return to null, ``sequence.null_ps``        278.9 ps     437.2 ps     500 ps
+Crowbar current, ``sequence.crowbar_na``    16.4 nA      22.8 nA      69 nA
+==========================================  ===========  ===========  =========
+
+The crowbar limit is three times the good cell's worst reading, rounded up.
+The planted fault that gates each precharge stack by A_H and A_L in place of
+the B rails reads 21.3 nA at tt_vbn0 and 35.9 nA at ss_vbn0 in the same run,
+so it stays under that limit, and it never returns to null while A stays
+valid. The return to null and the ``logic`` check catch it, and the crowbar
+row does not.
+
+The keeper bench holds every dynamic node of both cells for 1 us of
+evaluation at ff, 1.32 V and 125 C, with its pull-down off. The table below
+gives the worst droop of each cell in that run, against the specification's
+100 mV.
+
+=========  ==========  ============
+Cell       VBN 0 V     VBN +0.4 V
+=========  ==========  ============
+DRXOR2_CK  6.95 mV     6.86 mV
+D4XOR2     0.82 mV     1.25 mV
+=========  ==========  ============
+
+The droop of DRXOR2_CK is a dip within 0.2 ns of the clock edge, while the
+held node shares charge with the inner nodes that the edge opens to it. A
+rerun of the bench's deck with measures at fixed times put DH at VBN 0 V
+back within 0.1 mV of its start level 1 ns after the edge, where the keeper
+holds it about the leakage current times the keeper's on-resistance below
+VDD.
+
+6. Runs
 =======
 
-The figures of section 2 come from the ``signoff run`` inside ``.ci/run`` on a
-clean clone of commit bbfcfa2, which ended SIGNOFF OPEN. In that run ``drc``,
-``abutment``, ``lvs``, ``pex``, ``lef`` and ``rebuilt`` passed for all six
-cells, and ``original`` and ``logic`` for INVBB_1, INVBB_4 and TIEBB, as the
-other three have no device or output to judge. The whole ``.ci/run`` took
-16.8 s on 8 cores, and 23.2 s when held to 2 cores with ``taskset -c 0,1``.
-No cell is characterised yet, so these times hold no characterisation.
+The figures of sections 2 and 5 come from the ``signoff run`` inside
+``.ci/run`` on a clean clone of commit 7efaa87, which ended SIGNOFF OPEN.
+In that run ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``rebuilt``
+passed for all eight cells, ``original`` and ``logic`` for the five with
+devices and outputs, and ``spec`` passed the rows null_return, crowbar and
+keeper_hold. ``faults`` caught the precharge fault in ``logic`` and in
+null_return, and the crowbar entry stands in ``signoff/pending``. The whole
+``.ci/run`` took 1 min 59 s on 8 cores, and 3 min 37 s when held to 2 cores
+with ``taskset -c 0,1``. No cell is characterised yet, so these times hold
+no characterisation.

@@ -11,10 +11,13 @@
 
 The plan had one round of review, which found DR-1 to DR-7, and DR-8 and
 DR-9 came from a trial layout drawn afterwards. A second review read the plan
-and the specification again and raised cases numbered R2-1 onwards. This
-table states for each finding the case that fails, the fix taken and what
-covers it in this repository today. A cover that is not built yet is named
-with the pending row that holds it.
+and the specification again and raised cases numbered R2-1 onwards. A review
+of the block and fault changes raised DR-13 to DR-17, of which DR-14 and
+DR-17 bear on the cells drawn so far. This table states for each finding the
+case that fails, the fix taken and what covers it in this repository today.
+A cover that is not built yet is named with the pending row that holds it.
+The run named below is the ``signoff run`` inside ``.ci/run`` on a clean
+clone of commit 7efaa87.
 
 2. Findings
 ===========
@@ -40,9 +43,13 @@ The findings are listed below in the order of their numbers.
        t0 + 2 ns, with a limit locked only after the good and faulted cells
        are measured at every corner. The fault is also caught where it
        really breaks, by ``logic`` and the row null_return.
-     - Not built yet. D4XOR2, ``benches/sequence.sp`` and the fault stand in
-       ``signoff/pending`` as ``ipdex:spec:null_return``,
-       ``brief:bench:crowbar`` and ``brief:fault:d4xor2_precharge_on_a``.
+     - The bench ``sequence`` (``benches/sequence.tcl``) on the extracted
+       D4XOR2, and three fault entries that gate the precharge stacks by
+       A_H and A_L (``tests/faults/d4xor2_precharge_on_a.patch``). In the
+       run, ``logic`` and the row null_return (the 2000 ps window at both
+       corners) caught the fault. The crowbar row did not: the faulted copy
+       read 21.3 nA at tt and 35.9 nA at ss against the 69 nA limit, so that
+       entry stands in ``signoff/pending``.
    * - DR-2
      - high
      - Two rows sharing VDD merge their NWells into one 5.28 um wide well,
@@ -90,8 +97,8 @@ The findings are listed below in the order of their numbers.
        three grid points and then swept alone over 5 by 5, four corners, and
        a CI time measured on 8 and 2 cores by each issue that adds cells or
        corners.
-     - ``doc/datasheet.rst`` section 3 gives the CI time of this issue's
-       runs, which hold no characterisation yet. The characterisation budget
+     - ``doc/datasheet.rst`` section 6 gives the CI time of the run on 8
+       and on 2 cores, which holds no characterisation yet. The characterisation budget
        is measured when it is built (``brief:liberty:tt_vbn0``).
    * - DR-7
      - low
@@ -100,8 +107,12 @@ The findings are listed below in the order of their numbers.
        showed.
      - Keepers are sized at that leakage corner, and a bench holds every
        dynamic node for 1 us there with at most 100 mV of droop.
-     - Not built yet. ``benches/keeper.tcl`` stands in ``signoff/pending``
-       as ``brief:bench:keeper``.
+     - The bench ``keeper`` (``benches/keeper.tcl``) and the row
+       keeper_hold. In the run the worst droop over every dynamic node of
+       DRXOR2_CK and D4XOR2, at VBN 0 V and +0.4 V, was 6.95 mV.
+       ``tests/keeper.test`` compares the droop of DRXOR2_CK's DH with its
+       keeper deleted against the leakage current times the time over the
+       node's capacitance.
    * - DR-8
      - high
      - A 1.44 um cell whose NWell and nBuLay stop at its sides is read by
@@ -118,6 +129,30 @@ The findings are listed below in the order of their numbers.
      - Every cell draws nBuLay up to 5.35.
      - Signoff ``drc``, with each cell between taps and end caps, and
        ``abutment``, which both pass in this run.
+   * - DR-14
+     - medium
+     - Two fault entries that share a patch and no name stop the whole
+       fault check, and a locked wildcard row would hide that.
+     - Every fault entry has a name of its own, and the pending list names
+       a fault only by that name.
+     - The three entries d4xor2_precharge_on_a, d4xor2_precharge_on_a_null
+       and d4xor2_precharge_on_a_crowbar share one patch, each with its own
+       name, and ``faults`` judged all three in the run. The entries of
+       row_without_tap are not built yet (``ipdex:faults:row_without_tap``).
+   * - DR-17
+     - medium
+     - The plan expected the crowbar entry to miss, from readings at ff, a
+       corner that only the keeper bench uses.
+     - The crowbar limit is three times the good cell's worst reading over
+       the row's corners, rounded up, and is never set from the faulted
+       copy.
+     - The row crowbar in ``signoff/ipdex.toml``. On the extracted cells
+       the good D4XOR2 read 16.4 nA at tt and 22.8 nA at ss, which sets the
+       limit at 69 nA, and the faulted copy read 21.3 and 35.9 nA. On the
+       schematics, ``signoff sim signoff/ipdex.toml sequence --schematic``
+       read 3.8 and 8.7 nA for the good cell and 10.9 and 29.6 nA for the
+       faulted copy, so the extraction narrowed the gap that the schematic
+       trial had shown.
    * - R2-1
      - high
      - RING_INV1 and RING_INV4 are 101 plain inverters with no way to stop

@@ -100,6 +100,13 @@ above y = 1.26 on a pin centre line. A Via1 on that track has its Metal2 pad
 0.335 above the VBN track, while the track below it at y = 0.84 would put the
 pad on the track.
 
+The dual-rail cells close their routing with a few short Metal2 pieces,
+none below y = 0.99, which keeps 0.21 from the VBN track (M2.b). Their
+NMOS strips start at y = 0.72, so that a Metal1 track can pass below them,
+and the widest single NMOS is then 1.18. Magic's LEF view covers all inner
+Metal2 of a cell with one obstruction, so each input pin of these cells
+takes its Via1 on a track above the top of that obstruction.
+
 5. Taps, end cap and fill
 =========================
 
