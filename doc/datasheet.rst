@@ -78,7 +78,7 @@ INVBB_1    1 x 0.74                                1 x 1.20
 INVBB_4    4 x 0.74                                4 x 1.20
 TIEBB      0.74 pull-down, 0.74 diode              0.96 pull-up
 DRXOR2_CK  A 4 x 1.18, B 2 x (2 x 1.0),            precharge 2 x 0.50, keeper 2 x 0.30,
-           foot 2 x 1.18, output 2 x 1.18         output 2 x (2 x 1.25)
+           foot 2 x 1.18, output 2 x 1.18          output 2 x (2 x 1.25)
 D4XOR2     A 4 x 1.18, B 2 x (2 x 1.0),            stack 2 x (1.0 + 1.0 in series),
            output 2 x 1.18                         keeper 2 x 0.30, output 2 x (2 x 1.25)
 =========  ======================================  =====================================
