@@ -20,20 +20,27 @@ LEF      = $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/ipdex_site.l
 
 export PDK_ROOT
 
-.PHONY: all layout views lef edges ring-modes inverter-fo4 test clean
+.PHONY: all layout views lef block well-ties cuts edges ring-modes inverter-fo4 test clean
 
 # ----------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------
 
-all: layout lef edges
+all: layout lef edges block
 
 # The generated layouts and LEF are committed; these targets renew them.
+# A file is copied only where it changed, so that nothing downstream of
+# an unchanged view is rebuilt.
 layout: $(MAG)
-	for cell in $(CELLS); do cp build/mag/$$cell.mag cells/$$cell/$$cell.mag; done
+	@for cell in $(CELLS); do \
+	    cmp -s build/mag/$$cell.mag cells/$$cell/$$cell.mag \
+	        || cp -v build/mag/$$cell.mag cells/$$cell/$$cell.mag; \
+	done
 
 lef: views
-	cp $(LEF) lef/
+	@for file in $(LEF); do \
+	    cmp -s $$file lef/$$(basename $$file) || cp -v $$file lef/; \
+	done
 
 views: $(GDS) $(LEF)
 
@@ -53,6 +60,38 @@ $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 build/lef/ipdex_site.lef: tech/ipdex_site.lef
 	mkdir -p build/lef
 	cp $< $@
+
+# ----------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------
+
+OPENROAD = openroad -no_init -exit
+BLOCK    = build/block/ipdex_block
+
+# The block follows the generators: layouts and LEF are renewed first,
+# in a make of their own, so that the flow sees their new timestamps.
+block:
+	$(MAKE) layout lef
+	$(MAKE) $(BLOCK).gds
+
+$(BLOCK).odb $(BLOCK).def &: block/flow.tcl block/ipdex_block.v $(wildcard lef/*.lef)
+	mkdir -p build/block
+	$(OPENROAD) block/flow.tcl </dev/null >build/block/flow.log 2>&1 \
+	    || { cat build/block/flow.log; exit 1; }
+	grep '^flow: ' build/block/flow.log
+
+$(BLOCK).gds: $(BLOCK).def block/gds.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
+	$(MAGIC) block/gds.tcl </dev/null >build/block/gds.log 2>&1 \
+	    || { cat build/block/gds.log; exit 1; }
+
+# Each isolated well of the block tied to VBN, and every N+ active
+# within 20 um of its tie
+well-ties:
+	$(PYTHON) block/well_ties.py $(BLOCK).gds
+
+# Least contact and via sizes against the kit's cifout rules
+cuts:
+	$(TCLSH) scripts/cuts.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
 
 # pSD and NWell lower edges at both sides of every cell
 edges: $(GDS)
@@ -110,10 +149,12 @@ inverter-fo4: cells/INVBB_1/INVBB_1.mag cells/INVBB_1/INVBB_1.cdl \
 
 # Own tests, the edge check and sign-off all run before the verdict, so
 # one failure does not hide another, and the verdict is the last line.
-test: $(MAG) $(GDS) $(LEF)
+test: block $(GDS) $(LEF)
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory cuts || status=1; \
 	$(EDGES) $(GDS) || status=1; \
+	$(MAKE) --no-print-directory well-ties || status=1; \
 	echo; echo "Pending (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^ *$$'; echo; \
 	signoff run signoff/ipdex.toml || status=1; \
 	exit $$status

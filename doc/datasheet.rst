@@ -21,7 +21,7 @@ The specification's corners are typical (tt, 1.20 V, 25 C) and slow (ss,
 ========
 
 The library holds the eight cells below. Each area is the figure
-``CELL.area_um2`` of the sign-off run named in section 6, which is the cell's
+``CELL.area_um2`` of the sign-off run named in section 7, which is the cell's
 width times the row height. The kit's cells are 3.78 um high, so the
 isolated well costs a third more area for the same width.
 
@@ -113,7 +113,7 @@ The benches of the specification's rows judge the sequencing of D4XOR2 and
 the keepers of both XOR2 cells on the extracted netlists. In the sequence
 bench each output of D4XOR2 drives the B_H inputs of four D4XOR2 and every
 input edge is a 40 ps ramp. The table below gives the figures at each
-corner, from the sign-off run named in section 6.
+corner, from the sign-off run named in section 7.
 
 ==========================================  ===========  ===========  =========
 Figure                                      tt_vbn0      ss_vbn0      Limit
@@ -148,7 +148,50 @@ back within 0.1 mV of its start level 1 ns after the edge, where the keeper
 holds it about the leakage current times the keeper's on-resistance below
 VDD.
 
-6. Runs
+6. Routed block
+================
+
+The test block ``block/ipdex_block.v`` is an 8-bit dual-rail parity tree. Eight
+DRXOR2_CK form the XOR of two operands under one clock, seven D4XOR2 reduce
+the eight results, and two more D4XOR2 take constant A operands from the two
+TIEBB, one inverting and one passing. INVBB_1 and INVBB_4 buffer the clock and
+drive the two output rails. ``make block`` places and routes it with
+``block/flow.tcl`` and writes its GDS with ``block/gds.tcl``. The table below
+gives the block in the run named in section 7, from the flow's log and the
+figure ``routed_instances`` of the sign-off report.
+
+=====================================  ====================================
+Item                                   Value
+=====================================  ====================================
+Rows                                   3 of 160 sites, core 76.80 x 15.12 um
+Instances                              193, of which 26 logic, 6 TAPBB,
+                                       6 ENDBB and 155 FILLBB
+Utilisation before fill                68 % (786 um2 of the core)
+Tap columns                            sites 39 and 119 of every row
+Wire length, Metal2                    191 um
+Wire length, Metal3                    851 um
+Wire length, Metal4                    389 um
+Wire length, Metal1 and Metal5         0 um
+Vias                                   358
+Router violations                      0
+Flow run time                          6.4 s
+=====================================  ====================================
+
+The rows alternate R0 and MX from the bottom, so rows 0 and 1 share a VDD edge
+and rows 1 and 2 a VSS edge. VDD and VSS run on the Metal1 rails and join
+through two pairs of vertical TopMetal1 straps 2.20 um wide. Each tap column
+carries a 0.30 um Metal4 strap for VBN, with a Via2 and a Via3 stacked on
+TAPBB's Via1 at every row's track, and the first strap runs on to the VBN pin
+at the die's top edge. No signal wire lies on Metal1, since every pin is
+reached by a Via1 above the VBN track, and signals cross rows on Metal3 and
+Metal4.
+
+Signoff's ``routed`` check passes the block, with no DRC violation and all
+284 devices matched in LVS. The block's own check ``make well-ties`` finds
+three wells with two ties each, and every N+ active within 20 um of a tie in
+its own well.
+
+7. Runs
 =======
 
 The figures of sections 2 and 5 come from the ``signoff run`` inside

@@ -10,10 +10,10 @@
 ==========
 
 The plan had one round of review, which found DR-1 to DR-7, and DR-8 and
-DR-9 came from a trial layout drawn afterwards. A second review read the plan
-and the specification again and raised cases numbered R2-1 onwards. A review
-of the block and fault changes raised DR-13 to DR-17, of which DR-14 and
-DR-17 bear on the cells drawn so far. This table states for each finding the
+DR-9 came from a trial layout drawn afterwards. DR-10 to DR-12 came from a
+routing trial of the first six cells. A second review read the plan and the
+specification again and raised cases numbered R2-1 onwards. A review of the
+block and fault changes raised DR-13 to DR-17. This table states for each finding the
 case that fails, the fix taken and what covers it in this repository today.
 A cover that is not built yet is named with the pending row that holds it.
 The run named below is the ``signoff run`` inside ``.ci/run`` on a clean
@@ -58,7 +58,9 @@ The findings are listed below in the order of their numbers.
      - The drawn nBuLay runs up to the NWell's upper edge and merges with the
        flipped row's. DR-9 moved that edge from 5.04 to 5.35.
      - Signoff ``abutment``, which passes on every pair in every flip in this
-       run. The routed block is not built yet (``ipdex:routed``).
+       run, and ``routed``, whose DRC found no violation in the three-row
+       block, where row 0 shares its VDD edge with row 1 and row 1 its VSS
+       edge with row 2.
    * - DR-3
      - high
      - Magic generates pSD only around p-diffusion, so no cell had its pSD
@@ -77,8 +79,9 @@ The findings are listed below in the order of their numbers.
      - Vertical TopMetal1 straps for VDD and VSS, and VBN straps on Metal4,
        with the Metal2 via pad at the VSS rail 0.26 um clear of the VBN
        tracks.
-     - Not built yet. The routed block and its LVS stand in
-       ``signoff/pending`` as ``ipdex:routed`` and ``brief:block:routed``.
+     - Signoff ``routed``, whose LVS matched the block's 284 devices in this
+       run with VDD and VSS joined through two pairs of TopMetal1 straps,
+       and the router of ``block/flow.tcl``, which left no violation.
    * - DR-5
      - medium
      - The bias rule chose FBB at a few pA of junction current, near
@@ -97,7 +100,7 @@ The findings are listed below in the order of their numbers.
        three grid points and then swept alone over 5 by 5, four corners, and
        a CI time measured on 8 and 2 cores by each issue that adds cells or
        corners.
-     - ``doc/datasheet.rst`` section 6 gives the CI time of the run on 8
+     - ``doc/datasheet.rst`` section 7 gives the CI time of the run on 8
        and on 2 cores, which holds no characterisation yet. The characterisation budget
        is measured when it is built (``brief:liberty:tt_vbn0``).
    * - DR-7
@@ -129,6 +132,52 @@ The findings are listed below in the order of their numbers.
      - Every cell draws nBuLay up to 5.35.
      - Signoff ``drc``, with each cell between taps and end caps, and
        ``abutment``, which both pass in this run.
+   * - DR-10
+     - high
+     - TAPBB's Via1 was drawn 0.19 um square, in which Magic's cifout writes
+       no cut, so no row's well reached VBN in GDS while every cell check
+       passed on the ``.mag``.
+     - The Via1 is drawn 0.20 um square, and every contact and via of every
+       cell is measured against the least sides of the kit's cifout rules.
+     - Signoff ``routed``, whose LVS in this run found every NMOS body of the
+       block on VBN, the fault tapbb_no_ptap, which ``faults`` caught in
+       ``routed:lvs``, and ``make cuts`` (``scripts/cuts.tcl``, with its
+       cases in ``tests/cuts.test``), which passed 194 contacts in eight
+       cells in ``make test``.
+   * - DR-11
+     - high
+     - Signoff's block LVS joins the wells of two rows that share a VSS edge,
+       because the kit's Magic read-back grows and shrinks pwell by 0.42 um
+       across the 0.62 um NWell strip, so a row without TAPBB still matches.
+     - No change to the design, since the strip is the kit's own isolation.
+       ``block/well_ties.py`` stands in as the project's own check.
+     - The fault row_without_tap, which drops the taps of row 1. In this
+       run ``routed`` passed it, so it stands in ``signoff/pending`` with a
+       reason that starts with 'tool:'. The entry row_without_tap_ties runs
+       ``make well-ties`` on the same patch, and ``faults`` caught it.
+       ``tests/well_ties.test`` holds the cases of the check.
+   * - DR-12
+     - medium
+     - OpenROAD's ``tapcell`` staggers the inner rows, leaving one inner
+       row's first tie 37 um from its end cap, and the kit's LU.a and LU.b
+       count a tie in the next row's well.
+     - TAPBB stands in straight columns at the 80-site pitch in every row,
+       placed with odb, and the flow stops if a row end lies more than
+       20 um from its first tie.
+     - ``block/flow.tcl``, which in this run put the columns at sites 39
+       and 119 of each 160-site row, 17.76 um from each end, and
+       ``block/well_ties.py``, which measures LU.b within each well and
+       passed the block with three wells and six ties.
+   * - DR-13
+     - high
+     - A row whose Via2 and Via3 stack to the VBN strap is missing keeps its
+       ties on a floating track, and passes both ``routed`` and a check that
+       takes VBN from the cells' labels.
+     - ``block/well_ties.py`` takes wells as holes of NWell over nBuLay and
+       traces VBN from the top cell's own pin through metal and vias only.
+     - ``tests/well_ties.test``, which deletes row 1's Via2 and Via3 from a
+       copy of the built block and expects that well alone to fail, and
+       which also holds the cases just inside and just past 20 um.
    * - DR-14
      - medium
      - Two fault entries that share a patch and no name stop the whole
@@ -136,9 +185,26 @@ The findings are listed below in the order of their numbers.
      - Every fault entry has a name of its own, and the pending list names
        a fault only by that name.
      - The three entries d4xor2_precharge_on_a, d4xor2_precharge_on_a_null
-       and d4xor2_precharge_on_a_crowbar share one patch, each with its own
-       name, and ``faults`` judged all three in the run. The entries of
-       row_without_tap are not built yet (``ipdex:faults:row_without_tap``).
+       and d4xor2_precharge_on_a_crowbar share one patch, and so do
+       row_without_tap and row_without_tap_ties, each with its own name.
+       ``faults`` judged all five in the run.
+   * - DR-15
+     - medium
+     - With ``fails = "routed"``, tapbb_no_ptap could count as caught by a
+       stale block or by LU.b while the block's LVS never saw the floating
+       bodies.
+     - The entry names ``routed:lvs`` and rebuilds the block with
+       ``make block``, which first renews the cells from their generators.
+     - Signoff ``faults``, which in this run caught tapbb_no_ptap in
+       ``routed:lvs``.
+   * - DR-16
+     - medium
+     - The rings and the partial-product array can hold a row without a
+       tie that neither ``drc`` nor ``lvs`` finds.
+     - ``block/well_ties.py`` runs on every block layout and on the chip.
+     - Not built yet. The rings and the array stand in ``signoff/pending``
+       as ``brief:cell:RING_INV1``, ``brief:cell:RING_INV4`` and
+       ``brief:cell:PPARRAY4X4``.
    * - DR-17
      - medium
      - The plan expected the crowbar entry to miss, from readings at ff, a

@@ -93,12 +93,22 @@ Pin width                    0.22                Via1 with V1.c on both sides
 Pin reach                    a track at y 1.26   Metal2 via pad clear of the VBN track (M2.b)
                              or above
 Gate length                  0.13                sg13_lv_nmos and sg13_lv_pmos
+Drawn contact, least side    0.16                Magic's cifout writes a Cont cut only in an
+                                                 area this wide (squares-grid 0 160 180)
+Drawn Via1 to Via4,          0.20                the same for a 0.19 cut with 0.005 of border
+least side                                       (squares-grid 5 190 220)
 ===========================  ==================  =============================================
 
 Each pin is drawn on Metal1 and crosses at least one Metal1 track at or
 above y = 1.26 on a pin centre line. A Via1 on that track has its Metal2 pad
 0.335 above the VBN track, while the track below it at y = 0.84 would put the
 pad on the track.
+
+TAPBB's Via1 was once drawn 0.19 square and passed every cell check,
+because Magic's extraction of the ``.mag`` still joins the two metals, while
+the GDS held no cut (DR-10). It is now 0.20 square. ``make cuts`` runs ``scripts/cuts.tcl``, which reads the least sides
+from the kit's Magic technology file and measures every drawn contact and via
+of every cell against them.
 
 The dual-rail cells close their routing with a few short Metal2 pieces,
 none below y = 0.99, which keeps 0.21 from the VBN track (M2.b). Their

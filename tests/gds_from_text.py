@@ -7,6 +7,10 @@ import sys
 import klayout.db as db
 
 
+def layer_of(word):
+    return tuple(int(part) for part in word.split("/"))
+
+
 def convert(source, target):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -19,9 +23,27 @@ def convert(source, target):
             if words[0] == "cell" and len(words) == 2:
                 cell = layout.create_cell(words[1])
                 continue
+
+            # text L/D X Y STRING
+            if cell is not None and words[0] == "text" and len(words) == 5 \
+                    and "/" in words[1]:
+                layer, datatype = layer_of(words[1])
+                text = db.DText(words[4], float(words[2]), float(words[3]))
+                cell.shapes(layout.layer(layer, datatype)).insert(text)
+                continue
+
+            # place CELL X Y, of a cell named earlier in the file
+            if cell is not None and words[0] == "place" and len(words) == 4:
+                child = layout.cell(words[1])
+                if child is None or child.cell_index() == cell.cell_index():
+                    raise SystemExit(f"{source}:{number}: no earlier cell {words[1]}")
+                offset = db.DTrans(float(words[2]), float(words[3]))
+                cell.insert(db.DCellInstArray(child.cell_index(), offset))
+                continue
+
             if cell is None or len(words) != 5 or "/" not in words[0]:
                 raise SystemExit(f"{source}:{number}: unreadable line")
-            layer, datatype = (int(part) for part in words[0].split("/"))
+            layer, datatype = layer_of(words[0])
             box = db.DBox(*(float(word) for word in words[1:]))
             cell.shapes(layout.layer(layer, datatype)).insert(box)
     layout.write(target)

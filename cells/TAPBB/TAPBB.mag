@@ -1,66 +1,65 @@
 magic
 tech ihp-sg13g2
-magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -2096 -2124 2288 3070
+rect -1048 -1062 1144 1535
 << dnwell >>
-rect -96 -124 288 1070
+rect -48 -62 144 535
 << nwell >>
-rect -96 480 288 1070
-rect -96 -62 288 62
+rect -48 240 144 535
+rect -48 -31 144 31
 << pwell >>
-rect -96 62 288 480
-rect -96 -124 288 -62
+rect -48 31 144 240
+rect -48 -62 144 -31
 << ptapdiff >>
-rect 46 246 146 280
-rect 46 214 80 246
-rect 112 214 146 246
-rect 46 180 146 214
+rect 23 123 73 140
+rect 23 107 40 123
+rect 56 107 73 123
+rect 23 90 73 107
 << ntapdiff >>
-rect 46 886 146 920
-rect 46 854 80 886
-rect 112 854 146 886
-rect 46 820 146 854
+rect 23 443 73 460
+rect 23 427 40 443
+rect 56 427 73 443
+rect 23 410 73 427
 << ptapdiffcont >>
-rect 80 214 112 246
+rect 40 107 56 123
 << ntapdiffcont >>
-rect 80 854 112 886
+rect 40 427 56 443
 << metal1 >>
-rect 0 964 192 1052
-rect 74 886 118 964
-rect 74 854 80 886
-rect 112 854 118 886
-rect 74 844 118 854
-rect 74 246 118 256
-rect 74 214 80 246
-rect 112 214 118 246
-rect 74 145 118 214
-rect 74 107 77 145
-rect 115 107 118 145
-rect 74 97 118 107
-rect 0 -44 192 44
+rect 0 482 96 526
+rect 37 443 59 482
+rect 37 427 40 443
+rect 56 427 59 443
+rect 37 422 59 427
+rect 37 123 59 128
+rect 37 107 40 123
+rect 56 107 59 123
+rect 37 73 59 107
+rect 37 53 38 73
+rect 58 53 59 73
+rect 37 48 59 53
+rect 0 -22 96 22
 << via1 >>
-rect 77 107 115 145
+rect 38 53 58 73
 << metal2 >>
-rect 0 145 192 156
-rect 0 107 77 145
-rect 115 107 192 145
-rect 0 96 192 107
+rect 0 73 96 78
+rect 0 53 38 73
+rect 58 53 96 73
+rect 0 48 96 53
 << labels >>
-flabel metal1 0 -44 192 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -22 96 22 0 FreeSans 80 0 0 0 VSS
 port 2 nsew ground bidirectional
-flabel metal1 0 964 192 1052 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 482 96 526 0 FreeSans 80 0 0 0 VDD
 port 1 nsew power bidirectional
-flabel metal2 0 96 192 156 0 FreeSans 160 0 0 0 VBN
+flabel metal2 0 48 96 78 0 FreeSans 80 0 0 0 VBN
 port 3 nsew ground bidirectional
-flabel pwell -96 62 288 480 0 FreeSans 160 0 0 0 VBN
-flabel pwell -96 -124 288 -62 0 FreeSans 160 0 0 0 VBN
-flabel nwell 0 480 192 1008 0 FreeSans 160 0 0 0 VDD
+flabel pwell -48 31 144 240 0 FreeSans 80 0 0 0 VBN
+flabel pwell -48 -62 144 -31 0 FreeSans 80 0 0 0 VBN
+flabel nwell 0 240 96 504 0 FreeSans 80 0 0 0 VDD
 port 1 nsew power bidirectional
 << properties >>
-string MASKHINTS_PSD 0 480 192 814
-string FIXED_BBOX 0 0 192 1008
+string MASKHINTS_PSD 0 240 96 407
+string FIXED_BBOX 0 0 96 504
 string GENERATOR cells/TAPBB/TAPBB.tcl
 string LEFclass CORE WELLTAP
 string LEFsite ipdex_site

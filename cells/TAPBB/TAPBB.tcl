@@ -12,8 +12,10 @@ namespace eval template {
     # ptap1 to VBN through Via1 to the track
     rect ptap   0.23 0.90 0.73 1.40
     contact ptapc 0.40 1.07
-    rect metal1 0.37 0.485 0.59 1.28
-    rect via1   0.385 0.535 0.575 0.725
+    rect metal1 0.37 0.48 0.59 1.28
+
+    # Magic writes a Via1 cut only in a drawn area of 0.20 or more.
+    rect via1   0.38 0.53 0.58 0.73
 
     # ntap1 to VDD
     rect ntap   0.23 4.10 0.73 4.60

@@ -1,0 +1,7 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< schottkycont >>
+rect 0 0 20 20
+<< end >>

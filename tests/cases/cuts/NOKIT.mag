@@ -1,0 +1,7 @@
+magic
+tech nokit
+magscale 1 2
+timestamp 0
+<< via1 >>
+rect 0 0 40 40
+<< end >>

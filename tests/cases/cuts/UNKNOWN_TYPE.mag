@@ -1,0 +1,7 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< via9 >>
+rect 0 0 40 40
+<< end >>

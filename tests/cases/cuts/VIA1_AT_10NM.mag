@@ -1,0 +1,6 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< via1 >>
+rect 0 0 20 20
+<< end >>

@@ -1,0 +1,8 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< via1 >>
+rect 0 40 20 60
+rect 0 0 40 40
+<< end >>

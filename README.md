@@ -6,9 +6,11 @@ All cells share one row template 5.04 um high on a 0.48 um site (`ipdex_site`). 
 
 ## Commands
 
-`make` builds every view. It runs each cell's Magic generator (`cells/NAME/NAME.tcl`) into `cells/NAME/NAME.mag`, writes GDS and LEF with `scripts/views.tcl`, copies the LEF to `lef/`, and measures the pSD and NWell edges into `doc/edges.rst`.
+`make` builds every view. It runs each cell's Magic generator (`cells/NAME/NAME.tcl`) into `cells/NAME/NAME.mag`, writes GDS and LEF with `scripts/views.tcl`, copies the LEF to `lef/`, measures the pSD and NWell edges into `doc/edges.rst`, and routes the test block.
 
-`make test` runs the project's own tests (`tests/all.tcl`, which ends with a line 'N passed, N failed'), the edge check, prints `signoff/pending`, and then runs `signoff run signoff/ipdex.toml`.
+`make block` places and routes the test block `block/ipdex_block.v` in OpenROAD (`block/flow.tcl`) and writes its GDS with Magic from the cells' `.mag` views (`block/gds.tcl`), after renewing the cells from their generators. `make well-ties` checks that each isolated well of the block holds a tie joined to VBN (`block/well_ties.py`), and `make cuts` measures every drawn contact and via against the kit's cifout rules (`scripts/cuts.tcl`).
+
+`make test` builds the block, runs the project's own tests (`tests/all.tcl`, which ends with a line 'N passed, N failed'), the contact, edge and well-tie checks, prints `signoff/pending`, and then runs `signoff run signoff/ipdex.toml`.
 
 `make ring-modes` and `make inverter-fo4` run the studies that `doc/datasheet.rst` and `doc/design_review.rst` quote.
 
@@ -25,7 +27,8 @@ It also uses Magic 8.3, KLayout with its Python module, ngspice 45, OpenROAD, Ic
 | Path | Contents |
 |---|---|
 | `cells/NAME/` | Magic generator and generated layout, CDL schematic, Verilog model |
-| `scripts/` | template procedures (strips, vias, mirrored shapes), generator runner, view writer, edge measurement |
+| `scripts/` | template procedures (strips, vias, mirrored shapes), generator runner, view writer, edge measurement, contact size check |
+| `block/` | test block netlist, OpenROAD flow, Magic GDS writer, well-tie check |
 | `tech/` | site LEF source |
 | `lef/` | generated LEF views, committed and compared with rebuilt ones |
 | `signoff/` | `ipdex.toml`, the locked `ipdex.limits.toml`, `pending` |
