@@ -174,7 +174,7 @@ Wire length, Metal4                    389 um
 Wire length, Metal1 and Metal5         0 um
 Vias                                   358
 Router violations                      0
-Flow run time                          6.4 s
+Flow run time                          5.7 s
 =====================================  ====================================
 
 The rows alternate R0 and MX from the bottom, so rows 0 and 1 share a VDD edge
@@ -194,13 +194,15 @@ its own well.
 7. Runs
 =======
 
-The figures of sections 2 and 5 come from the ``signoff run`` inside
-``.ci/run`` on a clean clone of commit 7efaa87, which ended SIGNOFF OPEN.
-In that run ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``rebuilt``
-passed for all eight cells, ``original`` and ``logic`` for the five with
-devices and outputs, and ``spec`` passed the rows null_return, crowbar and
-keeper_hold. ``faults`` caught the precharge fault in ``logic`` and in
-null_return, and the crowbar entry stands in ``signoff/pending``. The whole
-``.ci/run`` took 1 min 59 s on 8 cores, and 3 min 37 s when held to 2 cores
-with ``taskset -c 0,1``. No cell is characterised yet, so these times hold
-no characterisation.
+The figures of sections 2, 5 and 6 come from ``.ci/run`` on a clean clone of
+commit f57d589, whose ``signoff run`` ended SIGNOFF OPEN. In that run
+``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``rebuilt`` passed for
+all eight cells, ``original`` and ``logic`` for the five with devices and
+outputs, ``routed`` for the block, and ``spec`` passed the rows null_return,
+crowbar and keeper_hold. ``faults`` caught the precharge fault in ``logic``
+and in null_return, tapbb_no_ptap in the block's LVS, and row_without_tap_ties
+in ``make well-ties``. The entries d4xor2_precharge_on_a_crowbar and
+row_without_tap stand in ``signoff/pending``. The whole ``.ci/run`` took
+2 min 46 s on 8 cores, and 4 min 38 s when held to 2 cores with
+``taskset -c 0,1``. No cell is characterised yet, so these times hold no
+characterisation.

@@ -17,7 +17,7 @@ block and fault changes raised DR-13 to DR-17. This table states for each findin
 case that fails, the fix taken and what covers it in this repository today.
 A cover that is not built yet is named with the pending row that holds it.
 The run named below is the ``signoff run`` inside ``.ci/run`` on a clean
-clone of commit 7efaa87.
+clone of commit f57d589.
 
 2. Findings
 ===========
