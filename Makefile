@@ -20,13 +20,13 @@ LEF      = $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/ipdex_site.l
 
 export PDK_ROOT
 
-.PHONY: all layout views lef block well-ties cuts edges ring-modes inverter-fo4 test clean
+.PHONY: all layout views lef lib timing-summary bench-char block well-ties cuts edges ring-modes inverter-fo4 test clean
 
 # ----------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------
 
-all: layout lef edges block
+all: layout lef lib edges block
 
 # The generated layouts and LEF are committed; these targets renew them.
 # A file is copied only where it changed, so that nothing downstream of
@@ -60,6 +60,52 @@ $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 build/lef/ipdex_site.lef: tech/ipdex_site.lef
 	mkdir -p build/lef
 	cp $< $@
+
+# ----------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------
+
+CHAR_CELLS   = INVBB_1 INVBB_4 TIEBB DRXOR2_CK D4XOR2
+LIB_CORNERS  = tt_vbn0 ss_vbn0
+NPROC       ?= $(shell nproc)
+NETLISTS     = $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)
+LIBS         = $(foreach corner,$(LIB_CORNERS),build/lib/ipdex_$(corner).lib)
+MODELS       = $(foreach cell,INVBB_1 INVBB_4 DRXOR2_CK D4XOR2,cells/$(cell)/$(cell).v)
+
+# The committed Liberty and the Verilog delays follow the rebuilt
+# tables; a file is copied only where it changed.
+lib: $(LIBS)
+	@for file in $(LIBS); do \
+	    cmp -s $$file lib/$$(basename $$file) || cp -v $$file lib/; \
+	done
+	$(TCLSH) scripts/verilog_delays.tcl lib/ipdex_tt_vbn0.lib $(MODELS)
+
+# Input capacitance, fan-out-of-four delays, energy and leakage of each
+# cell at both corners, from the arc results
+timing-summary: $(LIBS)
+	$(TCLSH) char/summary.tcl $(LIB_CORNERS)
+
+# One 5 by 5 arc of INVBB_1 at tt, as one ngspice session and as one
+# ngspice process per table point
+bench-char: build/extracted/INVBB_1.spice char/bench.tcl char/characterise.tcl char/cells.tcl
+	$(TCLSH) char/bench.tcl
+
+$(NETLISTS) &: $(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).mag cells/$(cell)/$(cell).cdl)
+	signoff extract signoff/ipdex.toml $(CHAR_CELLS)
+
+# One job per cell, corner and arc, as many at once as there are cores
+$(LIBS) &: $(NETLISTS) char/characterise.tcl char/cells.tcl char/liberty.tcl \
+           signoff/ipdex.limits.toml $(wildcard lef/*.lef)
+	mkdir -p build/lib
+	for cell in $(CHAR_CELLS); do \
+	    for arc in $$($(TCLSH) char/characterise.tcl --list $$cell); do \
+	        for corner in $(LIB_CORNERS); do echo $$cell $$corner $$arc; done; \
+	    done; \
+	done | xargs -P $(NPROC) -L 1 $(TCLSH) char/characterise.tcl >build/char.log 2>&1 \
+	    || { grep -v ' done$$' build/char.log; exit 1; }
+	for corner in $(LIB_CORNERS); do \
+	    $(TCLSH) char/liberty.tcl $$corner build/lib/ipdex_$$corner.lib || exit 1; \
+	done
 
 # ----------------------------------------------------------------------
 # Routed block
@@ -149,7 +195,7 @@ inverter-fo4: cells/INVBB_1/INVBB_1.mag cells/INVBB_1/INVBB_1.cdl \
 
 # Own tests, the edge check and sign-off all run before the verdict, so
 # one failure does not hide another, and the verdict is the last line.
-test: block $(GDS) $(LEF)
+test: block $(GDS) $(LEF) $(LIBS)
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory cuts || status=1; \

@@ -4,16 +4,23 @@
 
 package require tcltest 2.5
 
-set tests [file dirname [file normalize [info script]]]
-set root  [file dirname $tests]
-cd $root
+# The test files share this interpreter, so the runner keeps its own
+# names in a namespace of its own.
+namespace eval all {
+    variable tests [file dirname [file normalize [info script]]]
+    variable root  [file dirname $tests]
+    variable log   [file join $root build tests tcltest.log]
+}
+cd $all::root
 file mkdir build/tests
-set log build/tests/tcltest.log
-file delete -force $log
+file delete -force $all::log
 
-tcltest::configure -testdir $tests -file *.test -singleproc 1 \
-    -outfile $log -verbose {pass fail error}
+tcltest::configure -testdir $all::tests -file *.test -singleproc 1 \
+    -outfile $all::log -verbose {pass fail error}
 tcltest::runAllTests
+cd $all::root
+set log   $all::log
+set tests $all::tests
 
 # ----------------------------------------------------------------------
 # Results

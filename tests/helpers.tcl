@@ -68,3 +68,10 @@ proc helpers::edges {args} {
     lassign [run $python scripts/edges.py {*}$args] code output
     return [list $code [lines $output "edges:"]]
 }
+
+proc helpers::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}

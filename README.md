@@ -8,9 +8,11 @@ All cells share one row template 5.04 um high on a 0.48 um site (`ipdex_site`). 
 
 `make` builds every view. It runs each cell's Magic generator (`cells/NAME/NAME.tcl`) into `cells/NAME/NAME.mag`, writes GDS and LEF with `scripts/views.tcl`, copies the LEF to `lef/`, measures the pSD and NWell edges into `doc/edges.rst`, and routes the test block.
 
+`make lib` characterises every cell with outputs at both corners on the netlists of `signoff extract`, one ngspice session per cell, corner and arc (`char/characterise.tcl`, with the arcs in `char/cells.tcl`), as many at once as there are cores, writes `lib/ipdex_tt_vbn0.lib` and `lib/ipdex_ss_vbn0.lib` (`char/liberty.tcl`), and writes the `specify` delays of the Verilog models from the tt library (`scripts/verilog_delays.tcl`). `make timing-summary` prints the datasheet's timing table, and `make bench-char` times one arc as one session against one ngspice process per table point.
+
 `make block` places and routes the test block `block/ipdex_block.v` in OpenROAD (`block/flow.tcl`) and writes its GDS with Magic from the cells' `.mag` views (`block/gds.tcl`), after renewing the cells from their generators. `make well-ties` checks that each isolated well of the block holds a tie joined to VBN (`block/well_ties.py`), and `make cuts` measures every drawn contact and via against the kit's cifout rules (`scripts/cuts.tcl`).
 
-`make test` builds the block, runs the project's own tests (`tests/all.tcl`, which ends with a line 'N passed, N failed'), the contact, edge and well-tie checks, prints `signoff/pending`, and then runs `signoff run signoff/ipdex.toml`.
+`make test` builds the block and the Liberty files under `build/lib/`, runs the project's own tests (`tests/all.tcl`, which ends with a line 'N passed, N failed'), the contact, edge and well-tie checks, prints `signoff/pending`, and then runs `signoff run signoff/ipdex.toml`.
 
 `make ring-modes` and `make inverter-fo4` run the studies that `doc/datasheet.rst` and `doc/design_review.rst` quote.
 
@@ -28,6 +30,8 @@ It also uses Magic 8.3, KLayout with its Python module, ngspice 45, OpenROAD, Ic
 |---|---|
 | `cells/NAME/` | Magic generator and generated layout, CDL schematic, Verilog model |
 | `scripts/` | template procedures (strips, vias, mirrored shapes), generator runner, view writer, edge measurement, contact size check |
+| `char/` | characteriser, arc definitions, Liberty writer, timing summary, characterisation benchmark |
+| `lib/` | generated Liberty files, committed and compared with rebuilt ones |
 | `block/` | test block netlist, OpenROAD flow, Magic GDS writer, well-tie check |
 | `tech/` | site LEF source |
 | `lef/` | generated LEF views, committed and compared with rebuilt ones |
