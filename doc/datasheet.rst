@@ -21,7 +21,7 @@ The specification's corners are typical (tt, 1.20 V, 25 C) and slow (ss,
 ========
 
 The library holds the eight cells below. Each area is the figure
-``CELL.area_um2`` of the sign-off run named in section 7, which is the cell's
+``CELL.area_um2`` of the sign-off run named in section 8, which is the cell's
 width times the row height. The kit's cells are 3.78 um high, so the
 isolated well costs a third more area for the same width.
 
@@ -113,7 +113,7 @@ The benches of the specification's rows judge the sequencing of D4XOR2 and
 the keepers of both XOR2 cells on the extracted netlists. In the sequence
 bench each output of D4XOR2 drives the B_H inputs of four D4XOR2 and every
 input edge is a 40 ps ramp. The table below gives the figures at each
-corner, from the sign-off run named in section 7.
+corner, from the sign-off run named in section 8.
 
 ==========================================  ===========  ===========  =========
 Figure                                      tt_vbn0      ss_vbn0      Limit
@@ -148,7 +148,73 @@ back within 0.1 mV of its start level 1 ns after the edge, where the keeper
 holds it about the leakage current times the keeper's on-resistance below
 VDD.
 
-6. Routed block
+6. Timing
+=========
+
+``make lib`` characterises the five cells with outputs at both corners on
+the netlists that ``signoff extract`` writes, in one ngspice session per
+cell, corner and arc, and writes ``lib/ipdex_tt_vbn0.lib`` and
+``lib/ipdex_ss_vbn0.lib``. Each table has five input slews from 0.02 to
+1 ns by five loads from 1 to 100 fF. Delays are taken at 50 % of the supply
+and slews from 20 to 80 %, with straight input ramps. Each arc is taken in
+the slowest of the side states that its condition allows, which the session
+finds at three grid points before it sweeps the table. The dual-rail cells
+have an evaluation arc from each input rail to the output that it raises,
+and return-to-null arcs from CK of DRXOR2_CK and from the B rails of D4XOR2,
+which give the fall tables. The Verilog models carry the centre entry of
+each typical table (0.15 ns, 10 fF) as their ``specify`` delays.
+
+The table below gives each cell at both corners, as ``make timing-summary``
+printed it after the run named in section 8. The input capacitance is the
+range over the cell's inputs. Each fan-out-of-four delay is the slowest arc
+that raises an output, or lowers one, with a load of four inputs of its
+related pin's kind and the input slew that a like stage gives. For the
+dual-rail cells the rise figure is an evaluation and the fall figure a
+return to null. The energy is the mean internal energy per output
+transition at those points, without the load's C V^2, and the leakage is
+the mean over the static states that the arcs pass through.
+
+=========  =======  =========  ==========  ==========  ==========  ===========
+Cell       Corner   Input, fF  FO4 rise,   FO4 fall,   Energy, fJ  Leakage, pW
+                               ps          ps
+=========  =======  =========  ==========  ==========  ==========  ===========
+INVBB_1    tt_vbn0  3.50       66.5        66.5        1.89        60.3
+INVBB_1    ss_vbn0  3.37       105.3       106.1       1.57        320.1
+INVBB_4    tt_vbn0  12.52      58.8        58.8        5.89        241.1
+INVBB_4    ss_vbn0  12.03      91.8        92.3        4.80        1280.2
+TIEBB      tt_vbn0                                                 37.1
+TIEBB      ss_vbn0                                                 8.4
+DRXOR2_CK  tt_vbn0  3.92-6.15  121.2       239.5       14.75       475.6
+DRXOR2_CK  ss_vbn0  3.76-5.92  191.8       376.1       11.80       2500.0
+D4XOR2     tt_vbn0  4.00-9.60  135.2       255.3       15.93       517.5
+D4XOR2     ss_vbn0  3.90-9.33  215.7       405.5       12.88       2687.7
+=========  =======  =========  ==========  ==========  ==========  ===========
+
+The slowest arcs of DRXOR2_CK are CK to Y_H, rising and falling, and those of
+D4XOR2 are B_H to Y_H. The B_H input of D4XOR2 reads 9.6 fF against 5.7 fF
+for B_L at tt, and the cause of that difference is not traced yet.
+
+For INVBB_1 and INVBB_4 the fan-out-of-four delays from the tables lie
+within 6 % of the inverter-fo4 deck of section 4, in which real inverters
+drive each other. ``tests/summary.test`` holds them to
+10 % of that deck, and ``tests/characterise.test`` characterises the kit's
+sg13g2_inv_1 with the same code at three of the kit's own table points,
+where its delays lie 1 % to 5 % below the kit's.
+
+The leakage of each state is read 20 us after the state is reached, because
+the inner nodes of the dual-rail cells settle slowly after charge sharing.
+
+``make bench-char`` times one 5 by 5 arc of INVBB_1 at tt twice, as the
+project's one session per arc and as one ngspice process per table point,
+with the same decks, which give the same delays. On the clone of the run
+named in section 8 it read 0.079 s per point in the session and 0.241 s per
+point as separate processes, a ratio of 3.0. That is under the project's aim
+of 5. Starting ngspice and reading the models adds about 0.16 s to each
+point, twice the transient itself, so no saving in starts alone can reach 5
+on an arc this small. The session time includes its three search runs and
+its leakage run.
+
+7. Routed block
 ================
 
 The test block ``block/ipdex_block.v`` is an 8-bit dual-rail parity tree. Eight
@@ -157,7 +223,7 @@ the eight results, and two more D4XOR2 take constant A operands from the two
 TIEBB, one inverting and one passing. INVBB_1 and INVBB_4 buffer the clock and
 drive the two output rails. ``make block`` places and routes it with
 ``block/flow.tcl`` and writes its GDS with ``block/gds.tcl``. The table below
-gives the block in the run named in section 7, from the flow's log and the
+gives the block in the run named in section 8, from the flow's log and the
 figure ``routed_instances`` of the sign-off report.
 
 =====================================  ====================================
@@ -174,7 +240,7 @@ Wire length, Metal4                    389 um
 Wire length, Metal1 and Metal5         0 um
 Vias                                   358
 Router violations                      0
-Flow run time                          5.7 s
+Flow run time                          6.2 s
 =====================================  ====================================
 
 The rows alternate R0 and MX from the bottom, so rows 0 and 1 share a VDD edge
@@ -191,18 +257,19 @@ Signoff's ``routed`` check passes the block, with no DRC violation and all
 three wells with two ties each, and every N+ active within 20 um of a tie in
 its own well.
 
-7. Runs
+8. Runs
 =======
 
-The figures of sections 2, 5 and 6 come from ``.ci/run`` on a clean clone of
-commit f57d589, whose ``signoff run`` ended SIGNOFF OPEN. In that run
-``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``rebuilt`` passed for
-all eight cells, ``original`` and ``logic`` for the five with devices and
-outputs, ``routed`` for the block, and ``spec`` passed the rows null_return,
-crowbar and keeper_hold. ``faults`` caught the precharge fault in ``logic``
-and in null_return, tapbb_no_ptap in the block's LVS, and row_without_tap_ties
-in ``make well-ties``. The entries d4xor2_precharge_on_a_crowbar and
-row_without_tap stand in ``signoff/pending``. The whole ``.ci/run`` took
-2 min 46 s on 8 cores, and 4 min 38 s when held to 2 cores with
-``taskset -c 0,1``. No cell is characterised yet, so these times hold no
-characterisation.
+The figures of sections 2, 5, 6 and 7 come from ``.ci/run`` on a clean clone
+of commit d660c7b, whose ``signoff run`` ended SIGNOFF OPEN, and from
+``make timing-summary`` and ``make bench-char`` run afterwards in that clone.
+In that run ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``rebuilt``
+passed for all eight cells, ``original`` and ``logic`` for the five with
+devices and outputs, ``liberty`` and ``arcs`` for both libraries, ``routed``
+for the block, and ``spec`` passed the rows null_return, crowbar and
+keeper_hold. ``faults`` caught the precharge fault in ``logic`` and in
+null_return, tapbb_no_ptap in the block's LVS, and row_without_tap_ties in
+``make well-ties``. The entries d4xor2_precharge_on_a_crowbar and
+row_without_tap stand in ``signoff/pending``. The whole ``.ci/run``,
+characterisation included, took 5 min 37 s on 8 cores, and 12 min 57 s when
+held to 2 cores with ``taskset -c 0,1``.

@@ -100,9 +100,11 @@ The findings are listed below in the order of their numbers.
        three grid points and then swept alone over 5 by 5, four corners, and
        a CI time measured on 8 and 2 cores by each issue that adds cells or
        corners.
-     - ``doc/datasheet.rst`` section 7 gives the CI time of the run on 8
-       and on 2 cores, which holds no characterisation yet. The characterisation budget
-       is measured when it is built (``brief:liberty:tt_vbn0``).
+     - ``make lib`` (``char/characterise.tcl``), which runs 29 arc jobs
+       per corner at the two corners built so far, each one ngspice session
+       that finds the slowest side state at three grid points and then sweeps
+       that state alone. ``doc/datasheet.rst`` section 8 gives the CI time of
+       the run, characterisation included, on 8 and on 2 cores.
    * - DR-7
      - low
      - Keepers sized at ss lose about 19 times their margin to NMOS leakage
