@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $helpers::root char characterise.tcl]
 
-namespace eval chartest {
+namespace eval characteriser {
     variable cases   tests/cases/characterise
     variable cells   tests/cases/characterise/cells.tcl
     variable fixture tests/fixtures/sg13g2_inv_1_typ.txt
@@ -28,17 +28,17 @@ namespace eval chartest {
 # Procedures
 # ----------------------------------------------------------------------
 
-proc chartest::characterise {args} {
+proc characteriser::characterise {args} {
     return [helpers::run [info nameofexecutable] char/characterise.tcl {*}$args]
 }
 
-proc chartest::result {folder} {
+proc characteriser::result {folder} {
     return [char::read_text [file join $folder result.tcl]]
 }
 
 # An arc of RCSWITCH on its own netlist at tt_vbn0, run once and kept
 # for every test that reads it.
-proc chartest::rc {arc} {
+proc characteriser::rc {arc} {
     variable cases
     variable cells
     variable out
@@ -56,7 +56,7 @@ proc chartest::rc {arc} {
 }
 
 # Exit status and message lines of a run that must fail.
-proc chartest::refused {args} {
+proc characteriser::refused {args} {
     variable out
     lassign [characterise {*}$args --out [file join $out refused]] code output
     return [list $code [helpers::lines $output "characterise:"]]
@@ -66,7 +66,7 @@ proc chartest::refused {args} {
 # through 50 % at 1.01 ns; the output leaves vdd at 1.2 ns and falls
 # through 50 % at 1.2005 ns and 20 % at 1.20065 ns, so a run to
 # 1.2007 ns holds all three levels.
-proc chartest::crossing {name stop until} {
+proc characteriser::crossing {name stop until} {
     variable out
     set arc    {related A output Y edge fall input_edge rise}
     set cell   {supplies {VDD VSS}}
@@ -91,7 +91,7 @@ proc chartest::crossing {name stop until} {
 }
 
 # Rows of the kit's tables from the fixture, by name.
-proc chartest::kit_rows {} {
+proc characteriser::kit_rows {} {
     variable fixture
     set rows [dict create]
     foreach line [split [char::read_text $fixture] \n] {
@@ -115,8 +115,8 @@ proc chartest::kit_rows {} {
 # Set-up
 # ----------------------------------------------------------------------
 
-file delete -force $chartest::out
-file mkdir $chartest::out
+file delete -force $characteriser::out
+file mkdir $characteriser::out
 
 # ----------------------------------------------------------------------
 # Side-state choice
@@ -126,7 +126,7 @@ file mkdir $chartest::out
 # two arcs list the S-low and S-high states in the two orders.  The
 # S-high totals (about 2.3 ns) sort below the S-low ones (about 0.36 ns)
 # as text, so a choice by string order would also fail.
-proc chartest::choice {arc} {
+proc characteriser::choice {arc} {
     set result [rc $arc]
     set chosen [dict get $result chosen]
     set other  [expr {1 - $chosen}]
@@ -143,11 +143,11 @@ proc chartest::choice {arc} {
 }
 
 test characterise-state-low-first {the slow S-high state is chosen when listed second} -body {
-    chartest::choice A.Y.fall.low_first
+    characteriser::choice A.Y.fall.low_first
 } -result {1 01 {1 1 1}}
 
 test characterise-state-high-first {the slow S-high state is chosen when listed first} -body {
-    chartest::choice A.Y.fall.high_first
+    characteriser::choice A.Y.fall.high_first
 } -result {0 01 {1 1 1}}
 
 # ----------------------------------------------------------------------
@@ -155,7 +155,7 @@ test characterise-state-high-first {the slow S-high state is chosen when listed 
 # ----------------------------------------------------------------------
 
 # The delay is 1.2005 ns less 1.01 ns.
-proc chartest::crossing_delay {name stop until} {
+proc characteriser::crossing_delay {name stop until} {
     lassign [crossing $name $stop $until] folder deck
     set entry [lindex [char::results [char::simulate $folder $deck]] 0]
     set delay [dict get $entry delay]
@@ -164,7 +164,7 @@ proc chartest::crossing_delay {name stop until} {
 
 # The 20 % level lies past the end as well, so the log is read for the
 # delay's own failure.
-proc chartest::crossing_past {stop} {
+proc characteriser::crossing_past {stop} {
     lassign [crossing past $stop end] folder deck
     set status [catch {char::simulate $folder $deck} message]
     set log [char::read_text [file join $folder deck.out]]
@@ -176,15 +176,15 @@ proc chartest::crossing_past {stop} {
 # integrate to the end of the run; both must hold a crossing 0.2 ps
 # inside.
 test characterise-crossing-inside-search {a crossing 0.2 ps before the end gives the delay (search window)} -body {
-    chartest::crossing_delay search 1.2007e-9 1.2007e-9
+    characteriser::crossing_delay search 1.2007e-9 1.2007e-9
 } -result ok
 
 test characterise-crossing-inside-table {a crossing 0.2 ps before the end gives the delay (table window)} -body {
-    chartest::crossing_delay table 1.2007e-9 end
+    characteriser::crossing_delay table 1.2007e-9 end
 } -result ok
 
 test characterise-crossing-past {a crossing 0.2 ps past the end fails the run} -body {
-    chartest::crossing_past 1.2003e-9
+    characteriser::crossing_past 1.2003e-9
 } -result {1 1 1}
 
 # ----------------------------------------------------------------------
@@ -192,38 +192,38 @@ test characterise-crossing-past {a crossing 0.2 ps past the end fails the run} -
 # ----------------------------------------------------------------------
 
 test characterise-netlist-missing {a missing netlist fails} -body {
-    chartest::refused RCSWITCH tt_vbn0 A.Y.fall.low_first --cells $chartest::cells \
+    characteriser::refused RCSWITCH tt_vbn0 A.Y.fall.low_first --cells $characteriser::cells \
         --netlist build/tests/characterise/ABSENT.spice
 } -result {1 {{characterise: build/tests/characterise/ABSENT.spice: no such file}}}
 
 test characterise-netlist-no-cell {a netlist without the subcircuit fails} -body {
-    chartest::refused RCSWITCH tt_vbn0 A.Y.fall.low_first --cells $chartest::cells \
-        --netlist $chartest::cases/nocell.spice
+    characteriser::refused RCSWITCH tt_vbn0 A.Y.fall.low_first --cells $characteriser::cells \
+        --netlist $characteriser::cases/nocell.spice
 } -result {1 {{characterise: tests/cases/characterise/nocell.spice: no subcircuit RCSWITCH}}}
 
 test characterise-netlist-ports {a subcircuit with the wrong ports fails} -body {
-    chartest::refused RCSWITCH tt_vbn0 A.Y.fall.low_first --cells $chartest::cells \
-        --netlist $chartest::cases/ports.spice
+    characteriser::refused RCSWITCH tt_vbn0 A.Y.fall.low_first --cells $characteriser::cells \
+        --netlist $characteriser::cases/ports.spice
 } -result {1 {{characterise: tests/cases/characterise/ports.spice: RCSWITCH has ports 'S A Y VDD VSS', expected 'A S Y VDD VSS VBN'}}}
 
 test characterise-netlist-cut {a netlist cut off inside a device line fails in ngspice} -body {
-    chartest::refused RCSWITCH tt_vbn0 A.Y.fall.low_first --cells $chartest::cells \
-        --netlist $chartest::cases/cut.spice
+    characteriser::refused RCSWITCH tt_vbn0 A.Y.fall.low_first --cells $characteriser::cells \
+        --netlist $characteriser::cases/cut.spice
 } -match glob -result {1 {{characterise: ngspice failed in *}}}
 
 test characterise-arc-unknown {an arc the cell does not have fails} -body {
-    chartest::refused RCSWITCH tt_vbn0 A.Y.rise --cells $chartest::cells \
-        --netlist $chartest::cases/rcswitch.spice
+    characteriser::refused RCSWITCH tt_vbn0 A.Y.rise --cells $characteriser::cells \
+        --netlist $characteriser::cases/rcswitch.spice
 } -result {1 {{characterise: RCSWITCH has no arc A.Y.rise (it has: A.Y.fall.low_first A.Y.fall.high_first)}}}
 
 test characterise-corner-unknown {a corner the limits file does not hold fails} -body {
-    chartest::refused RCSWITCH nocorner A.Y.fall.low_first --cells $chartest::cells \
-        --netlist $chartest::cases/rcswitch.spice
+    characteriser::refused RCSWITCH nocorner A.Y.fall.low_first --cells $characteriser::cells \
+        --netlist $characteriser::cases/rcswitch.spice
 } -match glob -result {1 {{characterise: *signoff/ipdex.limits.toml: no corner nocorner}}}
 
 test characterise-cell-unknown {a cell the cells file does not define fails} -body {
-    chartest::refused NOCELL tt_vbn0 A.Y.fall.low_first --cells $chartest::cells \
-        --netlist $chartest::cases/rcswitch.spice
+    characteriser::refused NOCELL tt_vbn0 A.Y.fall.low_first --cells $characteriser::cells \
+        --netlist $characteriser::cases/rcswitch.spice
 } -result {1 {{characterise: no cell NOCELL in tests/cases/characterise/cells.tcl}}}
 
 # ----------------------------------------------------------------------
@@ -232,7 +232,7 @@ test characterise-cell-unknown {a cell the cells file does not define fails} -bo
 
 # A figure of the S-high state at the smallest slew and load against a
 # hand value, within a share of it or a floor.
-proc chartest::hand {figure expected share {floor 0.0}} {
+proc characteriser::hand {figure expected share {floor 0.0}} {
     set result [rc A.Y.fall.low_first]
     set value  [dict get $result $figure]
     if {$figure in {delay transition energy}} {
@@ -247,7 +247,7 @@ proc chartest::hand {figure expected share {floor 0.0}} {
 }
 
 # RC of the S-high state at the smallest load (1 fF)
-proc chartest::tau {} {
+proc characteriser::tau {} {
     variable resistance
     variable output_cap
     variable added_cap
@@ -262,21 +262,21 @@ proc chartest::tau {} {
 # factor of 2, and a delay from the start of the ramp (16.7 ps, 2.4 %)
 # as well.
 test characterise-hand-delay {the S-high delay is R C ln 2} -body {
-    chartest::hand delay [expr {[chartest::tau] * log(2)}] 0.02
+    characteriser::hand delay [expr {[characteriser::tau] * log(2)}] 0.02
 } -result ok
 
 test characterise-hand-transition {the S-high 80-20 % fall is R C ln 4} -body {
-    chartest::hand transition [expr {[chartest::tau] * log(4)}] 0.02
+    characteriser::hand transition [expr {[characteriser::tau] * log(4)}] 0.02
 } -result ok
 
 test characterise-hand-capacitance {the input capacitance is the 2 fF on A} -body {
-    chartest::hand capacitance $chartest::input_cap 0.05
+    characteriser::hand capacitance $characteriser::input_cap 0.05
 } -result ok
 
 # 1.2 V across 1.44 MOhm, in the state !A&S
 test characterise-hand-leakage {the leakage is the 1 uW of the VDD resistor} -body {
-    list [lindex [dict get [chartest::rc A.Y.fall.low_first] leakage] 0] \
-        [chartest::hand leakage $chartest::leakage 0.01]
+    list [lindex [dict get [characteriser::rc A.Y.fall.low_first] leakage] 0] \
+        [characteriser::hand leakage $characteriser::leakage 0.01]
 } -result {!A&S ok}
 
 # Only the leaking resistor draws from VDD while Y falls, so the energy
@@ -284,7 +284,7 @@ test characterise-hand-leakage {the leakage is the 1 uW of the VDD resistor} -bo
 # leakage is about 6 fJ (1 uW over 5.7 ns); taken off twice or not at
 # all, it would leave 6 fJ, against a band of 0.01 fJ.
 test characterise-hand-energy {the fall energy is the supply's draw less its leakage} -body {
-    chartest::hand energy 0.0 0.0 1e-17
+    characteriser::hand energy 0.0 0.0 1e-17
 } -result ok
 
 # ----------------------------------------------------------------------
@@ -303,7 +303,7 @@ test characterise-hand-energy {the fall energy is the supply's draw less its lea
 # to 23 % in delay and by 34 % in transition, over twice the tolerance
 # of 8 %, so a swapped edge fails as well as a factor of 2.  The test
 # checks that spread again from the fixture.
-proc chartest::kit_comparison {} {
+proc characteriser::kit_comparison {} {
     variable out
     set tolerance 0.08
     set row       0
@@ -358,7 +358,7 @@ proc chartest::kit_comparison {} {
 }
 
 test characterise-kit-inv {sg13g2_inv_1 tables against the kit's at three points} -body {
-    chartest::kit_comparison
+    characteriser::kit_comparison
 } -result {}
 
 # ----------------------------------------------------------------------
@@ -366,6 +366,6 @@ test characterise-kit-inv {sg13g2_inv_1 tables against the kit's at three points
 # ----------------------------------------------------------------------
 
 if {$::tcltest::numTests(Failed) == 0} {
-    file delete -force $chartest::out
+    file delete -force $characteriser::out
 }
 cleanupTests
