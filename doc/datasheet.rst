@@ -191,8 +191,11 @@ D4XOR2     ss_vbn0  3.90-9.33  215.7       405.5       12.88       2687.7
 =========  =======  =========  ==========  ==========  ==========  ===========
 
 The slowest arcs of DRXOR2_CK are CK to Y_H, rising and falling, and those of
-D4XOR2 are B_H to Y_H. The B_H input of D4XOR2 reads 9.6 fF against 5.7 fF
-for B_L at tt, and the cause of that difference is not traced yet.
+D4XOR2 are B_H to Y_H. The B_H input of D4XOR2 reads 9.6 fF against 6.0 fF
+for B_L at tt. In the extracted netlist B_H carries 3.4 fF of wiring
+capacitance against 0.7 fF for B_L, and its PMOS sit next to the dynamic
+nodes, whose swing couples back into it, while those of B_L sit next to
+VDD.
 
 For INVBB_1 and INVBB_4 the fan-out-of-four delays from the tables lie
 within 6 % of the inverter-fo4 deck of section 4, in which real inverters
