@@ -73,7 +73,7 @@ proc char::corner {name {path ""}} {
         set path [file join $root $limits]
     }
     set corners [dict create]
-    set current ""
+    set table  ""
     set number 0
     foreach line [split [read_text $path] \n] {
         incr number
@@ -82,18 +82,13 @@ proc char::corner {name {path ""}} {
             continue
         }
         if {[string index $line 0] eq "\["} {
-            set current [expr {$line eq {[[corner]]} ? [dict create] : ""}]
-            if {$line eq {[[corner]]}} {
-                set current [dict create]
-                lappend order $number
-                dict set corners $number $current
-            } else {
-                set current ""
+            set table [expr {$line eq {[[corner]]} ? $number : ""}]
+            if {$table ne ""} {
+                dict set corners $table [dict create]
             }
-            set table $number
             continue
         }
-        if {![info exists table] || ![dict exists $corners $table]} {
+        if {$table eq ""} {
             continue
         }
         if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]

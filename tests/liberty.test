@@ -6,6 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $helpers::root char liberty.tcl]
+source [file join $helpers::root scripts verilog_delays.tcl]
 
 namespace eval coverage {
     variable libraries {lib/ipdex_tt_vbn0.lib lib/ipdex_ss_vbn0.lib}
@@ -33,43 +34,34 @@ namespace eval coverage {
 
 # The timing groups of every output pin of every cell, as a dict
 # CELL -> list of {output related when tables}, and each output's
-# function.  Only the few statements read here are parsed.
+# function, from the Liberty reader of scripts/verilog_delays.tcl.
 proc coverage::read {path} {
-    set text [helpers::read_file $path]
+    set library   [verilog_delays::read_liberty $path]
     set groups    [dict create]
     set functions [dict create]
-    set cell ""
-    set pin  ""
-    set group ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^cell \((\S+)\) \{$} $line -> cell]} {
-            dict set groups $cell {}
-            continue
-        }
-        if {[regexp {^pin \((\S+)\) \{$} $line -> pin]} {
-            continue
-        }
-        if {[regexp {^function : "(.*)";$} $line -> function]} {
-            dict set functions $cell $pin $function
-            continue
-        }
-        if {$line eq "timing () \{"} {
-            set group [dict create output $pin related "" when "" tables {}]
-            continue
-        }
-        if {$group eq ""} {
-            continue
-        }
-        if {[regexp {^related_pin : "(\S+)";$} $line -> related]} {
-            dict set group related $related
-        } elseif {[regexp {^when : "(.*)";$} $line -> when]} {
-            dict set group when $when
-        } elseif {[regexp {^(cell_rise|cell_fall) \(} $line -> table]} {
-            dict lappend group tables $table
-        } elseif {$line eq "internal_power () \{"} {
-            dict lappend groups $cell $group
-            set group ""
+    foreach cell [verilog_delays::children $library group cell] {
+        set name [lindex [dict get $cell arguments] 0]
+        dict set groups $name {}
+        foreach pin [verilog_delays::children $cell group pin] {
+            set output [lindex [dict get $pin arguments] 0]
+            dict set pin where "$path: $name $output"
+            set function [verilog_delays::attribute $pin function]
+            if {$function eq ""} {
+                continue
+            }
+            dict set functions $name $output $function
+            foreach timing [verilog_delays::children $pin group timing] {
+                dict set timing where "$path: $name $output timing"
+                set tables {}
+                foreach table {cell_rise cell_fall} {
+                    if {[verilog_delays::children $timing group $table] ne ""} {
+                        lappend tables $table
+                    }
+                }
+                dict lappend groups $name [dict create output $output \
+                    related [verilog_delays::attribute $timing related_pin] \
+                    when [verilog_delays::attribute $timing when] tables $tables]
+            }
         }
     }
     return [list $groups $functions]
