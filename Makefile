@@ -20,7 +20,7 @@ LEF      = $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/ipdex_site.l
 
 export PDK_ROOT
 
-.PHONY: all layout views lef lib timing-summary bench-char block well-ties cuts edges ring-modes inverter-fo4 test clean
+.PHONY: all layout views lef lib timing-summary bench-char block well-ties cuts edges ring-modes inverter-fo4 a-first-paths test clean
 
 # ----------------------------------------------------------------------
 # Build
@@ -188,6 +188,15 @@ inverter-fo4: cells/INVBB_1/INVBB_1.mag cells/INVBB_1/INVBB_1.cdl \
 	@test "$$(grep -cE '^[a-z0-9_]+_ps = [-+0-9.e]+$$' $(FO4)/inverter_fo4.log)" -eq 6 \
 	    || { cat $(FO4)/inverter_fo4.log; echo "inverter-fo4: six figures expected"; exit 1; }
 	grep -E '^[a-z0-9_]+_ps = ' $(FO4)/inverter_fo4.log
+
+# Charge through the precharge stack and the pull-down together in
+# D4XOR2 and its A-gated copy, after A's null in the A-first cycle of the
+# bench sequence, at tt and ss
+a-first-paths: cells/D4XOR2/D4XOR2.mag cells/D4XOR2/D4XOR2.cdl \
+               tests/faults/d4xor2_precharge_on_a.patch \
+               benches/a_first_paths.tcl benches/sequence.tcl benches/sequence.sp
+	signoff extract signoff/ipdex.toml D4XOR2
+	$(TCLSH) benches/a_first_paths.tcl
 
 # ----------------------------------------------------------------------
 # Test and sign-off

@@ -19,10 +19,12 @@ keeper hold of DRXOR2_CK and D4XOR2 at the leakage corner, VBN = @VBN@ V
 vsupply  vdd  0  {supply}
 vbody    vbn  0  @VBN@
 
-* A rails (and the B rails of DRXOR2_CK) become valid during precharge;
-* CK and the B rails of D4XOR2 start evaluation
+* rails valid during precharge, and the evaluation edge
 vvalid   valid  0  pwl(0 0 @T_VALID@ 0 @T_VALID_TOP@ {supply})
 veval    eval   0  pwl(0 0 @T_EVAL@ 0 @T_EVAL_TOP@ {supply})
+
+* A rails of the low-hold copies, back to null after evaluation
+vnull    anull  0  pwl(0 0 @T_VALID@ 0 @T_VALID_TOP@ {supply} @T_NULL@ {supply} @T_NULL_TOP@ 0)
 
 * D4XOR2, precharged while B is null, evaluated by the B rail that rises
 *        A_H    A_L    B_H    B_L    Y_H    Y_L    VDD  VSS  VBN
@@ -31,6 +33,14 @@ xd4_ll   0      valid  0      eval   d4llh  d4lll  vdd  0    vbn  D4XOR2
 xd4_hl   valid  0      0      eval   d4hlh  d4hll  vdd  0    vbn  D4XOR2
 xd4_lh   0      valid  eval   0      d4lhh  d4lhl  vdd  0    vbn  D4XOR2
 
+* D4XOR2 holding its output with A null and B valid. The discharged node
+* floats with its keeper off, and the off precharge stack leaks into it.
+*        A_H    A_L    B_H    B_L    Y_H    Y_L    VDD  VSS  VBN
+xlh_hl   anull  0      0      eval   lhhlh  lhhll  vdd  0    vbn  D4XOR2
+xlh_lh   0      anull  eval   0      lhlhh  lhlhl  vdd  0    vbn  D4XOR2
+xlh_hh   anull  0      eval   0      lhhhh  lhhhl  vdd  0    vbn  D4XOR2
+xlh_ll   0      anull  0      eval   lhllh  lhlll  vdd  0    vbn  D4XOR2
+
 * DRXOR2_CK, precharged while CK is low, evaluated when CK rises
 *        CK    A_H    A_L    B_H    B_L    Y_H    Y_L    VDD  VSS  VBN
 xdr_hh   eval  valid  0      valid  0      drhhh  drhhl  vdd  0    vbn  DRXOR2_CK
@@ -38,12 +48,10 @@ xdr_ll   eval  0      valid  0      valid  drllh  drlll  vdd  0    vbn  DRXOR2_C
 xdr_hl   eval  valid  0      0      valid  drhlh  drhll  vdd  0    vbn  DRXOR2_CK
 xdr_lh   eval  0      valid  valid  0      drlhh  drlhl  vdd  0    vbn  DRXOR2_CK
 
-* Each held node keeps its start level from @T_EVAL@ s to @T_END@ s with
-* its pull-down off, and its droop is that level less its lowest.
-* A equal to B gives XOR 0: DL discharges and DH is held (copies hh, ll).
-* A unlike B gives XOR 1: DH discharges and DL is held (copies hl, lh).
-* For each copy: the held node at the start of the hold, its lowest level
-* in the hold, and the discharged node at the end of the hold.
+* droop
+* A equal to B holds DH (copies hh, ll), and A unlike B holds DL (hl, lh).
+* Each copy gives the held node's start and lowest levels in the hold, and
+* the discharged node at its end.
 .meas tran d4_hh_start find v(xd4_hh.dh) at=@T_EVAL@
 .meas tran d4_hh_low   min  v(xd4_hh.dh) from=@T_EVAL@ to=@T_END@
 .meas tran d4_hh_other find v(xd4_hh.dl) at=@T_END@
@@ -68,6 +76,32 @@ xdr_lh   eval  0      valid  valid  0      drlhh  drlhl  vdd  0    vbn  DRXOR2_C
 .meas tran dr_lh_start find v(xdr_lh.dl) at=@T_EVAL@
 .meas tran dr_lh_low   min  v(xdr_lh.dl) from=@T_EVAL@ to=@T_END@
 .meas tran dr_lh_other find v(xdr_lh.dh) at=@T_END@
+
+* low hold
+* A unlike B holds Y_H (copies hl, lh), and A equal to B holds Y_L (hh, ll).
+* Each fall is measured on the held output plus wend, which drops by the
+* supply just past the window's end, because a measure that finds no fall
+* prints an error that voids the run. A fall past the end reads the window.
+.param window_end = @T_END@
+vwend    wend   0  pwl(0 0 @T_END@ 0 @T_STOP@ {-supply})
+elh_hl   lhhlw  wend  lhhlh  0  1
+elh_lh   lhlhw  wend  lhlhh  0  1
+elh_hh   lhhhw  wend  lhhhl  0  1
+elh_ll   lhllw  wend  lhlll  0  1
+.meas tran lh_null      when v(anull)=@HALF@ fall=1
+.meas tran lh_end       param='window_end'
+.meas tran lh_hl_before find v(lhhlh) at=@T_NULL@
+.meas tran lh_hl_other  max  v(lhhll) from=@T_EVAL@ to=@T_END@
+.meas tran lh_hl_fall   when v(lhhlw)=@HELD@ fall=1 from=@T_NULL@
+.meas tran lh_lh_before find v(lhlhh) at=@T_NULL@
+.meas tran lh_lh_other  max  v(lhlhl) from=@T_EVAL@ to=@T_END@
+.meas tran lh_lh_fall   when v(lhlhw)=@HELD@ fall=1 from=@T_NULL@
+.meas tran lh_hh_before find v(lhhhl) at=@T_NULL@
+.meas tran lh_hh_other  max  v(lhhhh) from=@T_EVAL@ to=@T_END@
+.meas tran lh_hh_fall   when v(lhhhw)=@HELD@ fall=1 from=@T_NULL@
+.meas tran lh_ll_before find v(lhlll) at=@T_NULL@
+.meas tran lh_ll_other  max  v(lhllh) from=@T_EVAL@ to=@T_END@
+.meas tran lh_ll_fall   when v(lhllw)=@HELD@ fall=1 from=@T_NULL@
 
 * at least @STEPS@ time steps in the hold, however smooth the waveforms,
 * and one edge time past its end so that every measure finds its time

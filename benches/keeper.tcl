@@ -6,20 +6,25 @@ namespace eval keeper {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root benches keeper.sp]
 
-    variable supply   1.32
-    variable vbns     {0 0.4}
-    variable hold     1e-6
-    # time steps in the hold at least; the largest step is hold / steps
-    variable steps    2000
-    # A valid during precharge, evaluation edge, edge time
-    variable t_valid  1e-9
-    variable t_eval   3e-9
-    variable edge     50e-12
+    # supply, and VBN points with the reverse bias point last
+    variable supply          1.32
+    variable vbns            {0 0.4 -0.25}
+
+    # The hold takes at least this many steps, so the largest step is
+    # hold / steps.
+    variable hold            1e-6
+    variable steps           2000
+
+    # edges of A, B and CK, and A's null in the low-hold copies
+    variable valid_time      1e-9
+    variable evaluation_time 3e-9
+    variable null_time       4e-9
+    variable edge            50e-12
 
     # A held node has reached its start level at 90 % of the supply, and
     # the other node of its copy must have discharged below 10 %.
-    variable high     0.9
-    variable low      0.1
+    variable high            0.9
+    variable low             0.1
 
     # copy of the deck, cell, held node, and the node that discharges
     variable copies {
@@ -32,6 +37,14 @@ namespace eval keeper {
         dr_hl DRXOR2_CK dl dh
         dr_lh DRXOR2_CK dl dh
     }
+
+    # low-hold copy of D4XOR2, held output, and the output that stays low
+    variable holds {
+        lh_hl Y_H Y_L
+        lh_lh Y_H Y_L
+        lh_hh Y_L Y_H
+        lh_ll Y_L Y_H
+    }
 }
 
 proc keeper::fail {message} {
@@ -39,9 +52,13 @@ proc keeper::fail {message} {
 }
 
 # A value in volts as the deck writes it, and the figure's name for it:
-# 0 -> vbn0, 0.4 -> vbn400 (millivolts).
+# 0 -> vbn0, 0.4 -> vbn400, -0.25 -> vbnm250 (millivolts, m for minus).
 proc keeper::vbn_name {vbn} {
-    return vbn[expr {round($vbn * 1000)}]
+    set millivolts [expr {round($vbn * 1000)}]
+    if {$millivolts < 0} {
+        return vbnm[expr {-$millivolts}]
+    }
+    return vbn$millivolts
 }
 
 # ----------------------------------------------------------------------
@@ -54,11 +71,13 @@ proc keeper::deck {netlist vbn {length ""}} {
     variable template
     variable hold
     variable steps
-    variable t_valid
-    variable t_eval
+    variable valid_time
+    variable evaluation_time
+    variable null_time
     variable edge
     variable copies
     variable supply
+    variable high
     if {$length eq ""} {
         set length $hold
     }
@@ -81,19 +100,23 @@ proc keeper::deck {netlist vbn {length ""}} {
     set handle [open $template r]
     set text [read $handle]
     close $handle
-    set t_end [expr {$t_eval + $length}]
+    set end [expr {$evaluation_time + $length}]
     set fields [list \
         @VBN@         $vbn \
         @SUPPLY@      $supply \
         @MODELS@      [file join $kit models cornerMOSlv.lib] \
         @OSDI@        [file join $kit osdi] \
         @NETLIST@     [file normalize $netlist] \
-        @T_VALID@     [format %g $t_valid] \
-        @T_VALID_TOP@ [format %g [expr {$t_valid + $edge}]] \
-        @T_EVAL@      [format %g $t_eval] \
-        @T_EVAL_TOP@  [format %g [expr {$t_eval + $edge}]] \
-        @T_END@       [format %g $t_end] \
-        @T_STOP@      [format %g [expr {$t_end + $edge}]] \
+        @T_VALID@     [format %g $valid_time] \
+        @T_VALID_TOP@ [format %g [expr {$valid_time + $edge}]] \
+        @T_EVAL@      [format %g $evaluation_time] \
+        @T_EVAL_TOP@  [format %g [expr {$evaluation_time + $edge}]] \
+        @T_NULL@      [format %g $null_time] \
+        @T_NULL_TOP@  [format %g [expr {$null_time + $edge}]] \
+        @HALF@        [format %g [expr {0.5 * $supply}]] \
+        @HELD@        [format %g [expr {$high * $supply}]] \
+        @T_END@       [format %g $end] \
+        @T_STOP@      [format %g [expr {$end + $edge}]] \
         @TMAX@        [format %g [expr {$length / $steps}]] \
         @STEPS@       $steps]
     set text [string map $fields $text]
@@ -140,12 +163,11 @@ proc keeper::simulate {text folder name} {
 # Figures
 # ----------------------------------------------------------------------
 
-# The start, lowest and other-node levels of every copy, in volts, read
-# from an ngspice log as a dict {COPY_start value COPY_low value ...}.
-# A missing log, and a measure that is absent, failed or not a number,
-# fail.
+# The measures of an ngspice log as a dict {NAME value ...}. A missing
+# log, and a measure that is absent, failed or not a number, fail.
 proc keeper::measures {log} {
     variable copies
+    variable holds
     if {![file isfile $log]} {
         fail "no ngspice output $log"
     }
@@ -158,19 +180,28 @@ proc keeper::measures {log} {
             dict set found [string tolower $name] $value
         }
     }
-    set values {}
+    set names {}
     foreach {copy cell held other} $copies {
         foreach part {start low other} {
-            set name ${copy}_$part
-            if {![dict exists $found $name]} {
-                fail "measure $name is missing from $log"
-            }
-            set value [dict get $found $name]
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]{1,2})?$} $value]} {
-                fail "measure $name reads '$value' in $log"
-            }
-            dict set values $name $value
+            lappend names ${copy}_$part
         }
+    }
+    lappend names lh_null lh_end
+    foreach {copy held other} $holds {
+        foreach part {before other fall} {
+            lappend names ${copy}_$part
+        }
+    }
+    set values {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "measure $name is missing from $log"
+        }
+        set value [dict get $found $name]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]{1,2})?$} $value]} {
+            fail "measure $name reads '$value' in $log"
+        }
+        dict set values $name $value
     }
     return $values
 }
@@ -221,6 +252,72 @@ proc keeper::nodes {droops vbn} {
     return $figures
 }
 
+# The low hold of every low-hold copy, in ns, as a dict {COPY ns}. It runs
+# from A's null to the held output's fall through 90 % of the supply, and
+# a fall past the window's end reads the window's length. A copy whose
+# held output had not evaluated, or whose other output rose, fails.
+proc keeper::low_holds {values} {
+    variable holds
+    variable supply
+    variable high
+    variable low
+    set null [dict get $values lh_null]
+    set end  [dict get $values lh_end]
+    if {$end <= $null} {
+        fail "the low hold's window ends ($end s) before A's null ($null s)"
+    }
+    set times {}
+    foreach {copy held other} $holds {
+        set before [dict get $values ${copy}_before]
+        set rest   [dict get $values ${copy}_other]
+        set fall   [dict get $values ${copy}_fall]
+        if {$before < $high * $supply} {
+            fail "D4XOR2 $held of low-hold copy $copy never evaluated\
+                ([format %.3f $before] V just before A's null, not\
+                [format %.3f [expr {$high * $supply}]] V), so it has no low hold"
+        }
+        if {$rest > $low * $supply} {
+            fail "D4XOR2 $other of low-hold copy $copy did not stay low\
+                ([format %.3f $rest] V at most, not [format %.3f [expr {$low * $supply}]] V),\
+                so the copy did not evaluate one output alone"
+        }
+        if {$fall > $end} {
+            set fall $end
+        }
+        dict set times $copy [expr {($fall - $null) * 1e9}]
+    }
+    return $times
+}
+
+# Each held output's low hold, the shorter of its two copies: {NAME ns},
+# with names such as d4xor2_yh_low_hold_vbn0_ns.
+proc keeper::outputs {times vbn} {
+    variable holds
+    set figures {}
+    foreach {copy held other} $holds {
+        set name d4xor2_[string tolower [string map {_ ""} $held]]_low_hold_[vbn_name $vbn]_ns
+        set value [dict get $times $copy]
+        if {![dict exists $figures $name] || $value < [dict get $figures $name]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# The smallest value of a dict of figures.
+proc keeper::least {figures} {
+    if {[dict size $figures] == 0} {
+        fail "no low hold to take the least of"
+    }
+    set least {}
+    dict for {name value} $figures {
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+    }
+    return $least
+}
+
 # The largest value of a dict of figures.
 proc keeper::worst {figures} {
     if {[dict size $figures] == 0} {
@@ -250,15 +347,21 @@ proc keeper::main {} {
     set folder  $::env(SIGNOFF_DIR)
     file mkdir $folder
     set figures {}
+    set holding {}
     foreach vbn $vbns {
         set name keeper_[vbn_name $vbn]
-        set log [simulate [deck $netlist $vbn] $folder $name]
-        set figures [dict merge $figures [nodes [droops [measures $log]] $vbn]]
+        set values [measures [simulate [deck $netlist $vbn] $folder $name]]
+        set figures [dict merge $figures [nodes [droops $values] $vbn]]
+        set holding [dict merge $holding [outputs [low_holds $values] $vbn]]
     }
     dict for {name value} $figures {
         puts [format "%s = %.3f" $name $value]
     }
     puts [format "droop_mv = %.3f" [worst $figures]]
+    dict for {name value} $holding {
+        puts [format "%s = %.3f" $name $value]
+    }
+    puts [format "low_hold_ns = %.3f" [least $holding]]
 }
 
 if {[info exists ::argv0]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# sequence.tcl   Return to null and crowbar current of D4XOR2
+# sequence.tcl   Return to null, crowbar and A-first hold of D4XOR2
 # ----------------------------------------------------------------------
 
 namespace eval sequence {
@@ -7,12 +7,17 @@ namespace eval sequence {
     variable template [file join $here sequence.sp]
     variable cell     D4XOR2
 
-    # Measures of the template that must be in the log, and those that
-    # ngspice reports as failed when an output never falls in the run.
-    variable required {vdd_set null_from null_to b_null yh_to yl_to ivss_mean}
-    variable optional {yh_fall yl_fall}
+    # measures of the template
+    # The optional ones are the falls that ngspice reports as failed when
+    # an output never falls.
+    variable required {
+        vdd_set null_from null_to hold_from hold_to second_to parked_to
+        b_null second_a_null second_b_null
+        yh_to yl_to ivss_mean held_low parked_charge second_yh_to second_yl_to
+    }
+    variable optional {yh_fall yl_fall second_yh_fall second_yl_fall}
 
-    # B's return to null must be measured where the template puts it.
+    # Each edge must be measured where the template puts it.
     variable slack 0.1e-12
 }
 
@@ -70,13 +75,11 @@ proc sequence::measures {text {source "the ngspice log"}} {
 # Figures
 # ----------------------------------------------------------------------
 
-# Time in ps from start (B's return to null) until one output is below
-# threshold for good, in a window from start to stop where the run ends.
-# at_stop is the output's voltage at stop, and fall its last fall through
-# threshold in the whole run ("" if none). An output still (or again) at
-# or above threshold at the window's end has not fallen: the window
-# length is returned. One whose last fall came before start was already
-# below: 0.
+# Time in ps from start (B's return to null) until one output stays below
+# threshold, in a window from start to stop. at_stop is the output's level
+# at stop, and fall its last fall through threshold before the next cycle
+# ("" if none). An output at or above threshold at stop has not fallen and
+# reads the window's length, and one that fell before start reads 0.
 proc sequence::output_ps {at_stop fall threshold start stop} {
     if {$at_stop >= $threshold} {
         return [expr {($stop - $start) * 1e12}]
@@ -95,26 +98,46 @@ proc sequence::worse {yh_ps yl_ps} {
     expr {max($yh_ps, $yl_ps)}
 }
 
-# {null_ps crowbar_na yh_ps yl_ps} from the measures.
-proc sequence::figures {measures} {
+proc sequence::edge {measures name expected} {
     variable slack
-    dict with measures {}
-    if {abs($b_null - $null_from) > $slack} {
-        fail "B returns to null at $b_null s, not at $null_from s where the template puts it"
+    set value [dict get $measures $name]
+    set at    [dict get $measures $expected]
+    if {abs($value - $at) > $slack} {
+        fail "measure $name reads $value s, not $at s where the template puts it"
     }
+    return $value
+}
+
+proc sequence::figures {measures} {
+    dict with measures {}
+    set b_null        [edge $measures b_null null_from]
+    set second_a_null [edge $measures second_a_null hold_from]
+    set second_b_null [edge $measures second_b_null hold_to]
     set threshold [expr {0.1 * $vdd_set}]
+
+    # first cycle
     set yh_ps [output_ps $yh_to $yh_fall $threshold $b_null $null_to]
     set yl_ps [output_ps $yl_to $yl_fall $threshold $b_null $null_to]
+
+    # second cycle
+    set second_yh_ps [output_ps $second_yh_to $second_yh_fall $threshold $second_b_null $second_to]
+    set second_yl_ps [output_ps $second_yl_to $second_yl_fall $threshold $second_b_null $second_to]
+
     dict create \
-        null_ps    [worse $yh_ps $yl_ps] \
-        crowbar_na [expr {$ivss_mean * 1e9}] \
-        yh_ps      $yh_ps \
-        yl_ps      $yl_ps
+        null_ps         [worse $yh_ps $yl_ps] \
+        crowbar_na      [expr {$ivss_mean * 1e9}] \
+        held_v          $held_low \
+        held_pct        [expr {100.0 * $held_low / $vdd_set}] \
+        a_first_null_ps [worse $second_yh_ps $second_yl_ps] \
+        a_null_vss_ua   [expr {$parked_charge / ($parked_to - $hold_from) * 1e6}] \
+        yh_ps           $yh_ps \
+        yl_ps           $yl_ps
 }
 
 proc sequence::report {figures} {
-    format "null_ps = %.1f\ncrowbar_na = %.4f" \
-        [dict get $figures null_ps] [dict get $figures crowbar_na]
+    dict with figures {}
+    format "null_ps = %.1f\ncrowbar_na = %.4f\nheld_v = %.4f\nheld_pct = %.2f\na_first_null_ps = %.1f\na_null_vss_ua = %.4f" \
+        $null_ps $crowbar_na $held_v $held_pct $a_first_null_ps $a_null_vss_ua
 }
 
 # ----------------------------------------------------------------------

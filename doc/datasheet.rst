@@ -109,37 +109,74 @@ input carries 14 % more gate area than before its PMOS grew from 0.96 um.
 5. Dynamic cells
 ================
 
-The benches of the specification's rows judge the sequencing of D4XOR2 and
-the keepers of both XOR2 cells on the extracted netlists. In the sequence
-bench each output of D4XOR2 drives the B_H inputs of four D4XOR2 and every
-input edge is a 40 ps ramp. The table below gives the figures at each
-corner, from the sign-off run named in section 8.
+5.1 Protocol
+------------
 
-==========================================  ===========  ===========  =========
-Figure                                      tt_vbn0      ss_vbn0      Limit
-==========================================  ===========  ===========  =========
-Return to null, ``sequence.null_ps``        278.9 ps     437.2 ps     500 ps
-Crowbar current, ``sequence.crowbar_na``    16.4 nA      22.8 nA      69 nA
-==========================================  ===========  ===========  =========
+A dual-rail signal X travels on two wires, X_H and X_L. Both low is the null
+state, X_H high alone is a valid 1 and X_L high alone a valid 0, and the two
+are never high together. DRXOR2_CK precharges while CK is low and evaluates
+when CK rises, and its inputs rise only before or during evaluation. D4XOR2
+has no clock. It precharges while its B pair is null and evaluates when B_H
+or B_L rises, and its A pair may become valid before or after B. Each cell
+holds an evaluated output until it precharges, even when its other inputs
+return to null first.
+
+D4XOR2 lets A return to null before B for at most 100 ns from A's null to
+B's null, which is the protocol's longest gap. While A is null and B valid,
+the discharged dynamic node floats with its keeper off and the precharge
+stack leaks into it, so the held output decays after a time that section 5.3
+gives at the leakage corner.
+
+The Verilog models follow the same protocol. Each holds an evaluated output
+until CK falls or B returns to null, and drives X on both outputs when an
+input evaluates again to the other value before that or when both rails of a
+pair are high. The D4XOR2 model also drives X once A has been null for
+100 ns with B valid, so that a simulation of a datapath that parks A shows
+the violation.
+
+5.2 Sequencing of D4XOR2
+------------------------
+
+The benches of the specification's rows judge the sequencing of D4XOR2 on the
+extracted netlists. In the sequence bench each output of D4XOR2 drives the
+B_H inputs of four D4XOR2 and every input edge is a 40 ps ramp. Its first
+cycle evaluates A before B and returns B to null first. Its second cycle
+evaluates A, then B, returns A to null, and returns B to null 2 ns later. The
+table below gives the figures at each corner, from the sign-off run named in
+section 8.
+
+==================================================  ===========  ===========  =========
+Figure                                              tt_vbn0      ss_vbn0      Limit
+==================================================  ===========  ===========  =========
+Return to null after B, ``sequence.null_ps``        278.9 ps     437.2 ps     500 ps
+Crowbar current, ``sequence.crowbar_na``            16.4 nA      22.8 nA      69 nA
+Lowest held output with A null, ``held_v``          1.197 V      1.077 V
+Lowest held output as share of VDD, ``held_pct``    99.77 %      99.72 %      90 %
+Return to null after B, A null first                233.2 ps     364.5 ps
+VSS current after A's null, ``a_null_vss_ua``       -0.96 uA     -0.83 uA
+==================================================  ===========  ===========  =========
 
 The crowbar limit is three times the good cell's worst reading, rounded up.
-The planted fault that gates each precharge stack by A_H and A_L in place of
-the B rails reads 21.3 nA at tt_vbn0 and 35.9 nA at ss_vbn0 in the same run,
-so it stays under that limit, and it never returns to null while A stays
-valid. The return to null and the ``logic`` check catch it, and the crowbar
-row does not.
+The held output dips by a few millivolts as A falls and is back at VDD when
+B returns to null, as the model predicts. The last two figures have no limit.
+The VSS current after A's null is the mean over 0.5 ns and comes from the
+inner nodes and the load. The design review gives the readings of the planted
+fault that gates the precharge stacks by A (DR-1, DR-22).
+
+5.3 Keepers and the low hold
+----------------------------
 
 The keeper bench holds every dynamic node of both cells for 1 us of
-evaluation at ff, 1.32 V and 125 C, with its pull-down off. The table below
-gives the worst droop of each cell in that run, against the specification's
-100 mV.
+evaluation at ff, 1.32 V and 125 C, with its pull-down off, at VBN -0.25 V,
+0 V and +0.4 V. The table below gives the worst droop of each cell in the
+run named in section 8, against the specification's 100 mV.
 
-=========  ==========  ============
-Cell       VBN 0 V     VBN +0.4 V
-=========  ==========  ============
-DRXOR2_CK  6.95 mV     6.86 mV
-D4XOR2     0.82 mV     1.25 mV
-=========  ==========  ============
+=========  ==========  ==========  ============
+Cell       VBN -0.25   VBN 0 V     VBN +0.4 V
+=========  ==========  ==========  ============
+DRXOR2_CK  6.85 mV     6.95 mV     6.86 mV
+D4XOR2     0.75 mV     0.82 mV     1.25 mV
+=========  ==========  ==========  ============
 
 The droop of DRXOR2_CK is a dip within 0.2 ns of the clock edge, while the
 held node shares charge with the inner nodes that the edge opens to it. A
@@ -147,6 +184,28 @@ rerun of the bench's deck with measures at fixed times put DH at VBN 0 V
 back within 0.1 mV of its start level 1 ns after the edge, where the keeper
 holds it about the leakage current times the keeper's on-resistance below
 VDD.
+
+The same bench evaluates D4XOR2 in each of its four input states, returns A
+to null 1 ns later with B valid, and times the held output from A's null
+until it falls through 90 % of VDD. The table below gives the shorter of the
+two states that hold each output, from the same run, against the
+specification's 100 ns. A time of 999.0 ns is the whole window, in which the
+output did not fall.
+
+=========  ==========  ==========  ============
+Output     VBN -0.25   VBN 0 V     VBN +0.4 V
+=========  ==========  ==========  ============
+Y_H        338.0 ns    361.3 ns    999.0 ns
+Y_L        341.7 ns    364.4 ns    999.0 ns
+=========  ==========  ==========  ============
+
+Reverse bias shortens the hold, because it weakens the off A devices that
+pull the floating node down against the stack's leakage, and forward bias
+lengthens it. The shortest hold is 3.4 times the protocol's longest gap, so
+the low node needs no keeper of its own. ``tests/keeper.test`` compares the
+hold of one state at VBN 0 V with the node's capacitance times its rise to
+the output inverter's 90 % point, divided by its leakage current, which gives
+399.0 ns against the bench's 390.4 ns.
 
 6. Timing
 =========

@@ -13,11 +13,15 @@ The plan had one round of review, which found DR-1 to DR-7, and DR-8 and
 DR-9 came from a trial layout drawn afterwards. DR-10 to DR-12 came from a
 routing trial of the first six cells. A second review read the plan and the
 specification again and raised cases numbered R2-1 onwards. A review of the
-block and fault changes raised DR-13 to DR-17. This table states for each finding the
-case that fails, the fix taken and what covers it in this repository today.
-A cover that is not built yet is named with the pending row that holds it.
-The run named below is the ``signoff run`` inside ``.ci/run`` on a clean
-clone of commit f57d589.
+block and fault changes raised DR-13 to DR-17. DR-18 came from a trial of the
+bias rule, DR-19 and DR-20 from a trial of the chip's frame, DR-21 to DR-23
+from trials of the landed central cells, and DR-24 to DR-28 from a review of
+the plan's changes after them. This table states for each finding the case
+that fails, the fix taken and what covers it in this repository today. A
+cover that is not built yet is named with the pending row that holds it. The
+figures of DR-2 to DR-16 come from the ``signoff run`` inside ``.ci/run`` on
+a clean clone of commit f57d589, and those of DR-1, DR-17 and DR-21 to DR-28
+from the run named in section 8 of ``doc/datasheet.rst``.
 
 2. Findings
 ===========
@@ -37,19 +41,19 @@ The findings are listed below in the order of their numbers.
      - high
      - The crowbar row, a mean VDD current over the gap between A and B
        evaluating in D4XOR2, could not tell the A-gated precharge fault from
-       the good cell, because the keeper restores the shared charge and no
-       input order gives a static path to VSS.
+       the good cell, because the keeper restores the shared charge.
      - The crowbar figure is the mean VSS current from t0 + 0.5 ns to
        t0 + 2 ns, with a limit locked only after the good and faulted cells
        are measured at every corner. The fault is also caught where it
        really breaks, by ``logic`` and the row null_return.
      - The bench ``sequence`` (``benches/sequence.tcl``) on the extracted
-       D4XOR2, and three fault entries that gate the precharge stacks by
+       D4XOR2, and four fault entries that gate the precharge stacks by
        A_H and A_L (``tests/faults/d4xor2_precharge_on_a.patch``). In the
-       run, ``logic`` and the row null_return (the 2000 ps window at both
-       corners) caught the fault. The crowbar row did not: the faulted copy
-       read 21.3 nA at tt and 35.9 nA at ss against the 69 nA limit, so that
-       entry stands in ``signoff/pending``.
+       run, ``logic``, the row null_return (the 2000 ps window at both
+       corners) and the row a_first_hold caught the fault. The crowbar row
+       did not. The faulted copy read 21.3 nA at tt and 35.9 nA at ss
+       against the 69 nA limit, so that entry stands in ``signoff/pending``
+       with the figures of DR-22.
    * - DR-2
      - high
      - Two rows sharing VDD merge their NWells into one 5.28 um wide well,
@@ -221,6 +225,125 @@ The findings are listed below in the order of their numbers.
        read 3.8 and 8.7 nA for the good cell and 10.9 and 29.6 nA for the
        faulted copy, so the extraction narrowed the gap that the schematic
        trial had shown.
+   * - DR-18
+     - low
+     - At the trial's FBB of +0.30 V the total static current of INVBB_1 at
+       ss and 125 C was 2.6 times that at 0 V, where the plan had claimed
+       at most double.
+     - The FBB rule bounds only the junction current by the cell's own
+       leakage at 0 V, and the study reports the total static current at
+       each point.
+     - Not built yet. The bias study stands in ``signoff/pending`` as
+       ``brief:study:bias``.
+   * - DR-19
+     - high
+     - A core supply pad used for VBN is joined to VDD by the pad ring's
+       abutted supply rails.
+     - VBN comes in on an sg13g2_IOPadAnalog, whose pad pin reaches the core
+       on Metal2 and Metal3.
+     - Not built yet. The chip's pads stand in ``signoff/pending`` as
+       ``brief:chip:padring``.
+   * - DR-20
+     - medium
+     - The kit's fill and signoff's DRC with density on take a quarter of the
+       CI budget, and the kit's deck over the whole chip GDS does not fit.
+     - CI runs signoff's DRC with density on and the kit's fill script, and
+       the whole-GDS deck runs at a release.
+     - Not built yet. The chip's DRC stands in ``signoff/pending`` as
+       ``brief:chip:drc_density``.
+   * - DR-21
+     - high
+     - When A returns to null 2 ns before B, the extracted D4XOR2 holds its
+       evaluated output until B's null, but the Verilog model dropped it at
+       once. ``logic`` never applies that order, since the ``precharge``
+       expression declares the inputs monotonic while B is valid.
+     - The models of D4XOR2 and DRXOR2_CK hold an evaluated output until B
+       returns to null or CK falls, and drive X on both outputs when an
+       input evaluates again to the other value first.
+     - ``tests/models.test``, which runs both models in Icarus in both return
+       orders, with a re-evaluation to the same and to the other value and a
+       pair with both rails high. The second cycle of the bench ``sequence``
+       returns A to null 2 ns before B on the extracted D4XOR2, where the
+       row a_first_hold reads 99.77 % of VDD at tt and 99.72 % at ss, and
+       ``tests/sequence.test`` compares the level on the schematic with the
+       model's and with a second deck. ``logic`` passes both cells at both
+       corners in the run.
+   * - DR-22
+     - medium
+     - The reason given for the crowbar miss said that no input order opens
+       a path from VDD to VSS, but the A-gated copy conducts through its
+       stack and pull-down as A returns to null with B valid.
+     - None to the design or the limit. The pending row of the crowbar entry
+       states the measured figures.
+     - In the run, the bench ``sequence`` reads a mean VSS current of
+       62.4 uA at tt and 55.0 uA at ss for the faulted copy in the 0.5 ns
+       after A's null, against -0.96 and -0.83 uA for the good cell.
+       ``make a-first-paths`` (``benches/a_first_paths.tcl``) runs the same
+       deck with ammeters in copies of both extracted netlists. Of the
+       faulted copy's 31.2 fC at tt, 0.12 fC flows through the stacks and
+       the pull-down's VSS side together (0.12 fC at ss), and the rest is
+       the output falling early through the output inverter. At the dynamic
+       nodes the stack and the pull-down overlap by 2.4 fC, which mostly
+       charges the pull-down's own capacitance and never reaches VSS.
+       ``tests/a_first_paths.test`` checks the ammeters and the charges
+       against a stand-in of known currents. The entry
+       ``ipdex:faults:d4xor2_precharge_on_a_crowbar`` stays in
+       ``signoff/pending`` with these figures.
+   * - DR-23
+     - medium
+     - The committed tt tables of INVBB_1 interpolate delays up to 6 % below
+       ngspice between grid points, which no check of the project sees.
+     - More slew points, and load points where needed, until every delay
+       between grid points lies within 3 % of ngspice, after the
+       characteriser is made faster.
+     - Not built yet. ``aim:liberty_between_points`` in ``signoff/pending``
+       holds the trial's figure until the project's own check measures it.
+   * - DR-24
+     - high
+     - The energy bench over 1000 vectors at every corner costs 22 to 80
+       CPU-minutes that no budget counted.
+     - The bench runs once at the typical corner, with its largest step
+       chosen by a test that compares 20 ps with 5 ps.
+     - Not built yet. The bench stands in ``signoff/pending`` as
+       ``brief:bench:energy``.
+   * - DR-25
+     - medium
+     - With A null and B valid, the discharged node of D4XOR2 floats with its
+       keeper off and the precharge stack leaks into it, so the held output
+       decays, and a model that holds it for ever misses that.
+     - The protocol's longest gap from A's null to B's null is 100 ns, the
+       keeper bench times the held output at its leakage corner, and the
+       D4XOR2 model drives X once A has been null for that long.
+     - The bench ``keeper`` and the row low_hold, which in the run read
+       338.0 ns at VBN -0.25 V, the shortest of the three points, so the low
+       node needs no keeper of its own. ``tests/keeper.test`` compares one
+       state at VBN 0 V with the node's capacitance times its rise over its
+       leakage current, and ``tests/models.test`` holds the model's output
+       for 99.9 ns and expects X at 100.1 ns.
+   * - DR-26
+     - medium
+     - Most of an arc's time lies in the table transients' settle before the
+       input edge, not in the side-state search.
+     - The speed work starts with the table transient, then the search.
+     - Not built yet. ``aim:char_speed`` in ``signoff/pending`` holds the
+       ratio of ``make bench-char``, which measures INVBB_1 alone today.
+   * - DR-27
+     - medium
+     - Midpoints on a cross through a table miss the worst interpolation
+       errors, which lie near cell centres.
+     - The project's check takes every cell centre and the midpoints along
+       every row and column.
+     - Not built yet. ``make lib-between`` is held by
+       ``aim:liberty_between_points`` in ``signoff/pending``.
+   * - DR-28
+     - medium
+     - An input's charge integrated over a whole run is near zero, so input
+       energy counted from it loses about 27 fJ per evaluation of D4XOR2,
+       against 63 fJ drawn from VDD.
+     - Input charge is counted only while its source delivers current, and
+       the hand check uses the devices' capacitance as well as the wiring.
+     - Not built yet. The bench stands in ``signoff/pending`` as
+       ``brief:bench:energy``.
    * - R2-1
      - high
      - RING_INV1 and RING_INV4 are 101 plain inverters with no way to stop

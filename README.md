@@ -14,7 +14,7 @@ All cells share one row template 5.04 um high on a 0.48 um site (`ipdex_site`). 
 
 `make test` builds the block and the Liberty files under `build/lib/`, runs the project's own tests (`tests/all.tcl`, which ends with a line 'N passed, N failed'), the contact, edge and well-tie checks, prints `signoff/pending`, and then runs `signoff run signoff/ipdex.toml`.
 
-`make ring-modes` and `make inverter-fo4` run the studies that `doc/datasheet.rst` and `doc/design_review.rst` quote.
+`make ring-modes`, `make inverter-fo4` and `make a-first-paths` run the studies that `doc/datasheet.rst` and `doc/design_review.rst` quote. The last puts ammeters into copies of the extracted D4XOR2 and of its A-gated fault (`benches/a_first_paths.tcl`) and measures the charge that flows through the precharge stacks and the pull-down together after A returns to null before B.
 
 `.ci/run` installs what these need and runs `make test` with an empty HOME.
 
