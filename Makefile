@@ -28,7 +28,7 @@ export PDK_ROOT
 
 all: layout lef lib edges block
 
-# The generated layouts and LEF are committed; these targets renew them.
+# The generated layouts and LEF are committed, and these targets renew them.
 # A file is copied only where it changed, so that nothing downstream of
 # an unchanged view is rebuilt.
 layout: $(MAG)
@@ -73,7 +73,7 @@ LIBS         = $(foreach corner,$(LIB_CORNERS),build/lib/ipdex_$(corner).lib)
 MODELS       = $(foreach cell,INVBB_1 INVBB_4 DRXOR2_CK D4XOR2,cells/$(cell)/$(cell).v)
 
 # The committed Liberty and the Verilog delays follow the rebuilt
-# tables; a file is copied only where it changed.
+# tables, and a file is copied only where it changed.
 lib: $(LIBS)
 	@for file in $(LIBS); do \
 	    cmp -s $$file lib/$$(basename $$file) || cp -v $$file lib/; \
@@ -114,7 +114,7 @@ $(LIBS) &: $(NETLISTS) char/characterise.tcl char/cells.tcl char/liberty.tcl \
 OPENROAD = openroad -no_init -exit
 BLOCK    = build/block/ipdex_block
 
-# The block follows the generators: layouts and LEF are renewed first,
+# The block follows the generators. Layouts and LEF are renewed first,
 # in a make of their own, so that the flow sees their new timestamps.
 block:
 	$(MAKE) layout lef

@@ -49,18 +49,6 @@ proc a_first_paths::fail {message} {
     return -code error -errorcode A_FIRST_PATHS "a_first_paths: $message"
 }
 
-proc a_first_paths::read_file {path what} {
-    if {![file isfile $path]} {
-        fail "$what $path: no such file"
-    }
-    if {[catch {open $path r} handle]} {
-        fail "$what $path: $handle"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc a_first_paths::write_file {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -421,7 +409,7 @@ proc a_first_paths::prepare {run header netlist} {
     file delete -force $run
     file mkdir $run
     write_file [file join $run header.spice] $header\n
-    set text [ammeters [read_file $netlist "netlist"] $netlist]
+    set text [ammeters [sequence::read_file $netlist "netlist"] $netlist]
     write_file [file join $run cells.spice] "$text\n\n[measure_lines]\n"
     write_file [file join $run .spiceinit] [spiceinit]\n
     return $run
@@ -448,7 +436,7 @@ proc a_first_paths::simulate {runs} {
                 lappend failures [string trim $output]
                 continue
             }
-            dict set logs $run [read_file [file join $run sequence.log] "ngspice log"]
+            dict set logs $run [sequence::read_file [file join $run sequence.log] "ngspice log"]
         }
     }
     if {[llength $failures]} {

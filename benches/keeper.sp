@@ -3,7 +3,7 @@ keeper hold of DRXOR2_CK and D4XOR2 at the leakage corner, VBN = @VBN@ V
 * keeper.sp   Template of the keeper bench's deck
 *-------------------------------------------------------------------------------
 
-* leakage corner: ff, 1.32 V, 125 C, the body of every NMOS at VBN
+* leakage corner ff, 1.32 V, 125 C, with every NMOS body at VBN
 .lib @MODELS@ mos_ff
 .temp 125
 .param supply = @SUPPLY@

@@ -51,7 +51,7 @@ proc keeper::fail {message} {
     return -code error -errorcode {KEEPER} "keeper: $message"
 }
 
-# A value in volts as the deck writes it, and the figure's name for it:
+# A value in volts as the deck writes it, and the figure's name for it, as
 # 0 -> vbn0, 0.4 -> vbn400, -0.25 -> vbnm250 (millivolts, m for minus).
 proc keeper::vbn_name {vbn} {
     set millivolts [expr {round($vbn * 1000)}]
@@ -237,7 +237,7 @@ proc keeper::droops {values} {
     return $droops
 }
 
-# Each node's figure, the worse of its two copies: {NAME mV}, with names
+# Each node's figure, the worse of its two copies, as {NAME mV} with names
 # such as d4xor2_dh_vbn0_mv.
 proc keeper::nodes {droops vbn} {
     variable copies
@@ -289,7 +289,7 @@ proc keeper::low_holds {values} {
     return $times
 }
 
-# Each held output's low hold, the shorter of its two copies: {NAME ns},
+# Each held output's low hold, the shorter of its two copies, as {NAME ns}
 # with names such as d4xor2_yh_low_hold_vbn0_ns.
 proc keeper::outputs {times vbn} {
     variable holds
@@ -309,13 +309,7 @@ proc keeper::least {figures} {
     if {[dict size $figures] == 0} {
         fail "no low hold to take the least of"
     }
-    set least {}
-    dict for {name value} $figures {
-        if {$least eq "" || $value < $least} {
-            set least $value
-        }
-    }
-    return $least
+    tcl::mathfunc::min {*}[dict values $figures]
 }
 
 # The largest value of a dict of figures.
@@ -323,13 +317,7 @@ proc keeper::worst {figures} {
     if {[dict size $figures] == 0} {
         fail "no droop to take the worst of"
     }
-    set worst {}
-    dict for {name value} $figures {
-        if {$worst eq "" || $value > $worst} {
-            set worst $value
-        }
-    }
-    return $worst
+    tcl::mathfunc::max {*}[dict values $figures]
 }
 
 # ----------------------------------------------------------------------

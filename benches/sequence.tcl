@@ -157,7 +157,7 @@ proc sequence::read_file {path what} {
 }
 
 # The lines of an ngspice log that void its results (a failed measure
-# is not among them: the null window expects some).
+# is not among them, since the null windows expect some).
 proc sequence::errors {text} {
     set pattern {^\s*(Error|ERROR|Fatal|FATAL)\y|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|Unable to open|Undefined parameter|Too (few|many) parameters for subcircuit|[Uu]nknown subckt|singular matrix|could not find a valid modelname}
     set found {}

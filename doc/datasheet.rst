@@ -159,8 +159,8 @@ VSS current after A's null, ``a_null_vss_ua``       -0.96 uA     -0.83 uA
 The crowbar limit is three times the good cell's worst reading, rounded up.
 The held output dips by a few millivolts as A falls and is back at VDD when
 B returns to null, as the model predicts. The last two figures have no limit.
-The VSS current after A's null is the mean over 0.5 ns and comes from the
-inner nodes and the load. The design review gives the readings of the planted
+The VSS current after A's null is the mean over the 0.5 ns that follow it.
+The design review gives the readings of the planted
 fault that gates the precharge stacks by A (DR-1, DR-22).
 
 5.3 Keepers and the low hold
@@ -269,12 +269,13 @@ the inner nodes of the dual-rail cells settle slowly after charge sharing.
 ``make bench-char`` times one 5 by 5 arc of INVBB_1 at tt twice, as the
 project's one session per arc and as one ngspice process per table point,
 with the same decks, which give the same delays. On the clone of the run
-named in section 8 it read 0.079 s per point in the session and 0.241 s per
-point as separate processes, a ratio of 3.0. That is under the project's aim
-of 5. Starting ngspice and reading the models adds about 0.16 s to each
-point, twice the transient itself, so no saving in starts alone can reach 5
-on an arc this small. The session time includes its three search runs and
-its leakage run.
+named in section 8 it read 0.090 s per point in the session and 0.247 s per
+point as separate processes, a ratio of 2.8, and on a clean clone of commit
+0cbd460, whose characteriser is the same, it read 3.2. Both are under the
+project's aim of 5. Starting ngspice and reading the models adds about
+0.16 s to each point, twice the transient itself, so no saving in starts
+alone can reach 5 on an arc this small. The session time includes its three
+search runs and its leakage run.
 
 7. Routed block
 ================
@@ -302,7 +303,7 @@ Wire length, Metal4                    389 um
 Wire length, Metal1 and Metal5         0 um
 Vias                                   358
 Router violations                      0
-Flow run time                          6.2 s
+Flow run time                          6.9 s
 =====================================  ====================================
 
 The rows alternate R0 and MX from the bottom, so rows 0 and 1 share a VDD edge
@@ -323,15 +324,18 @@ its own well.
 =======
 
 The figures of sections 2, 5, 6 and 7 come from ``.ci/run`` on a clean clone
-of commit d660c7b, whose ``signoff run`` ended SIGNOFF OPEN, and from
-``make timing-summary`` and ``make bench-char`` run afterwards in that clone.
+of commit d40a58d, whose ``signoff run`` ended SIGNOFF OPEN, and from
+``make timing-summary``, ``make bench-char`` and ``make a-first-paths`` run
+afterwards in that clone.
 In that run ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``rebuilt``
 passed for all eight cells, ``original`` and ``logic`` for the five with
 devices and outputs, ``liberty`` and ``arcs`` for both libraries, ``routed``
-for the block, and ``spec`` passed the rows null_return, crowbar and
-keeper_hold. ``faults`` caught the precharge fault in ``logic`` and in
-null_return, tapbb_no_ptap in the block's LVS, and row_without_tap_ties in
-``make well-ties``. The entries d4xor2_precharge_on_a_crowbar and
-row_without_tap stand in ``signoff/pending``. The whole ``.ci/run``,
-characterisation included, took 5 min 37 s on 8 cores, and 12 min 57 s when
-held to 2 cores with ``taskset -c 0,1``.
+for the block, and ``spec`` passed the rows null_return, crowbar,
+a_first_hold, keeper_hold and low_hold. ``faults`` caught the precharge fault
+in ``logic``, in null_return and in a_first_hold, tapbb_no_ptap in the
+block's LVS, and row_without_tap_ties in ``make well-ties``. The entries
+d4xor2_precharge_on_a_crowbar and row_without_tap stand in
+``signoff/pending``. The project's own tests passed 228 of 228. The whole
+``.ci/run``, characterisation included, took 6 min 51 s on 8 cores, and
+14 min 45 s when held to 2 cores with ``taskset -c 0,1``. In that run the keeper
+bench took 51 s of one core and the sequence bench 14 to 15 s per corner.

@@ -21,7 +21,7 @@ that fails, the fix taken and what covers it in this repository today. A
 cover that is not built yet is named with the pending row that holds it. The
 figures of DR-2 to DR-16 come from the ``signoff run`` inside ``.ci/run`` on
 a clean clone of commit f57d589, and those of DR-1, DR-17 and DR-21 to DR-28
-from the run named in section 8 of ``doc/datasheet.rst``.
+from the run named in section 8 of the Ipdex datasheet.
 
 2. Findings
 ===========

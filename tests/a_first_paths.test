@@ -9,8 +9,8 @@ source [file join $helpers::root benches a_first_paths.tcl]
 
 namespace eval paths {
     variable cases  tests/cases/a_first_paths
-    # A folder of each run's own, so that two runs at once do not meet;
-    # it is removed when every test passed.
+    # A folder of each run's own, so that two runs at once do not meet,
+    # which is removed when every test passed.
     variable out    [file join $helpers::root build tests a_first_paths [pid]]
     # hand figures agree within half an attocoulomb
     variable within 0.0005

@@ -11,8 +11,8 @@ source [file join $helpers::root benches keeper.tcl]
 # variables, so every name of these tests lives in kt.
 namespace eval kt {
     variable cases   tests/cases/keeper
-    # A folder of each run's own, so that two runs at once do not meet;
-    # it is removed when every test passed.
+    # A folder of each run's own, so that two runs at once do not meet,
+    # which is removed when every test passed.
     variable scratch [file join $helpers::scratch keeper [pid]]
     file mkdir $scratch
 }
@@ -155,7 +155,7 @@ test keeper-failed-simulation {the bench exits non-zero when ngspice fails} -bod
 # Droop against a hand calculation
 # ----------------------------------------------------------------------
 #
-# Form: the bench's own deck runs on a copy of the schematic without the
+# The bench's own deck runs on a copy of the schematic without the
 # keeper of DRXOR2_CK's DH, and the droop between holds of 5 and 8 ns is
 # compared with I_leak * 3 ns / C, because with its keeper the node sags
 # less than a millivolt, as much from the precharge tail and the CK edge
@@ -164,12 +164,13 @@ test keeper-failed-simulation {the bench exits non-zero when ngspice fails} -bod
 # the 50 mV kick that CK gives the floating node through the precharge
 # PMOS at the start of both.
 #
-# Held state: copy dr_hh (CK, A_H and B_H high, DL discharged) at VBN =
-# +0.4 V, where leakage is largest and the droop stays linear (the bench
+# The held state is copy dr_hh (CK, A_H and B_H high, DL discharged) at
+# VBN = +0.4 V, where leakage is largest and the droop stays linear (the bench
 # reads 51.0, 71.6, 92.0 and 112.3 mV at holds of 5, 6, 7 and 8 ns).
 #
-# C of DH, from the kit's PSP model at that operating point (DH at 1.32 V,
-# mos_ff, 125 C; ngspice's op values cjd, cgdol, cgsol and cgg):
+# C of DH comes from the kit's PSP model at that operating point, with DH
+# at 1.32 V, mos_ff and 125 C, as ngspice's op values cjd, cgdol, cgsol
+# and cgg.
 #   MP0  precharge, drain   junction 0.20 + overlap to CK 0.24    0.44 fF
 #   MN0  A_H, on to NL      junction 0.36 + overlap to A_H 0.74   1.10 fF
 #   MN1  A_L, off           junction 0.36 + overlap to A_L 0.63   0.99 fF
@@ -182,7 +183,7 @@ test keeper-failed-simulation {the bench exits non-zero when ngspice fails} -bod
 # NL sits about a threshold below DH behind MN0, which is in weak
 # inversion and saturated, so NL barely follows DH and adds only about
 # 0.4 fF on this time scale (an AC check at 1 MHz reads 7.88 fF), and
-# the leakage falls about 3 % as DH drops 70 mV: the droop runs about
+# the leakage falls about 3 % as DH drops 70 mV, so the droop runs about
 # 9 % under the hand figure (61.3 mV against 67.3 mV for 3 ns at
 # 168 nA). The test accepts 0.75 to 1.33 times the hand figure, so a
 # droop, hold or current off by a factor of 2 (or 1.5) fails it.

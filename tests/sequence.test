@@ -9,8 +9,8 @@ source [file join $helpers::root benches sequence.tcl]
 
 namespace eval seq {
     variable cases  tests/cases/sequence
-    # A folder of each run's own, so that two runs at once do not meet;
-    # it is removed when every test passed.
+    # A folder of each run's own, so that two runs at once do not meet,
+    # which is removed when every test passed.
     variable out    [file join $helpers::root build tests sequence [pid]]
     variable kit    [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     variable spice  [file join $out spice]
@@ -69,7 +69,7 @@ proc seq::tt_header {path} {
         ".temp 25" ".param vdd=1.2" ".param vbn=0.0"] \n]\n
 }
 
-# The schematic as ngspice reads it: the kit's MOSFETs are subcircuits, so
+# The schematic as ngspice reads it. The kit's MOSFETs are subcircuits, so
 # each M line becomes an X line. With faulted, each precharge PMOS is gated
 # by an A rail in place of its B rail (architecture 8). With split, the
 # subcircuit is D4XOR2_SPLIT and every NMOS terminal on VSS goes through
@@ -104,7 +104,7 @@ proc seq::run {args} {
     list $code $output
 }
 
-# Runs the bench as signoff does; returns {exit-code output}.
+# Runs the bench as signoff does, and returns {exit-code output}.
 proc seq::bench {name header netlist} {
     variable out
     variable spice
