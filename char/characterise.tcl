@@ -34,9 +34,11 @@ namespace eval char {
     variable multiple    8
     variable least_span  50e-12
 
-    # The largest time step of a table point is its expected delay over
-    # this share, within the bounds; a 15 ps transition needs 2 ps.
-    variable tmax_share  40
+    # The largest time step of a table point is the output transition
+    # that the search points give at its load, over this share and
+    # within the bounds.  The input ramp is a straight line and sets no
+    # step of its own.
+    variable tmax_share  10
     variable tmax_least  1e-12
     variable tmax_most   20e-12
 }
@@ -388,6 +390,8 @@ proc char::deck {name cell arc corner netlist} {
             lappend text "set total_$index = \"\$&value\""
             lappend text "let value = abs(delay)"
             lappend text "set found_${index}_$point = \"\$&value\""
+            lappend text "let value = abs(at_high - at_low)"
+            lappend text "set slope_${index}_$point = \"\$&value\""
             incr point
         }
         incr index
@@ -410,6 +414,7 @@ proc char::deck {name cell arc corner netlist} {
         }
         foreach point {0 1 2} {
             lappend text "  set expected_$point = \$found_${index}_$point"
+            lappend text "  set transition_$point = \$slope_${index}_$point"
         }
         lappend text "end"
         incr index
@@ -431,7 +436,8 @@ proc char::deck {name cell arc corner netlist} {
             lappend text "end"
             lappend text "let value = [number [expr {$edge + $ramp}]] + $multiple * expected"
             lappend text "set stop = \"\$&value\""
-            lappend text "let value = expected / $tmax_share"
+            lappend text "let value = ($w0 * \$transition_0 + $w1 * \$transition_1\
+                + $w2 * \$transition_2) / $tmax_share"
             lappend text "if value < $tmax_least"
             lappend text "  let value = $tmax_least"
             lappend text "end"

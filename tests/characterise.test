@@ -288,6 +288,82 @@ test characterise-hand-energy {the fall energy is the supply's draw less its lea
 } -result ok
 
 # ----------------------------------------------------------------------
+# Fast output under a slow input
+# ----------------------------------------------------------------------
+
+# The characteriser's own deck with one table point left and its
+# largest time step set, so that point's figures come from the same
+# state and window at a finer step.
+proc characteriser::one_point {deck point step} {
+    set kept  {}
+    set block {}
+    set table 0
+    set found 0
+    foreach line [split $deck \n] {
+        if {!$table} {
+            lappend kept $line
+            set table [string match {echo "chosen *} $line]
+            continue
+        }
+        if {[string match {alterparam hold =*} $line]} {
+            set table 0
+            lappend kept $line
+            continue
+        }
+        lappend block $line
+        if {[regexp {^echo "result table chosen (\d+) (\d+) } $line -> slew load]} {
+            if {[list $slew $load] eq $point} {
+                set steps [lsearch -all -exact $block {tran 1p $stop 0 $tmax}]
+                if {[llength $steps] != 1} {
+                    error "table point $point has [llength $steps] tran lines"
+                }
+                lset block [lindex $steps 0] "tran 1p \$stop 0 $step"
+                lappend kept {*}$block
+                incr found
+            }
+            set block {}
+        }
+    }
+    if {$found != 1} {
+        error "the deck holds table point $point $found times"
+    }
+    return [join $kept \n]
+}
+
+# The transition of DRXOR2_CK B_L to Y_L at tt_vbn0 at 1 ns slew and
+# 1 fF, from the characteriser and from its deck run at a 1 ps step,
+# within the specification's 5 % or 2 ps.
+proc characteriser::slow_input {} {
+    variable out
+    set point  {4 0}
+    set folder [file join $out DRXOR2_CK B_L.Y_L.rise]
+    lassign [characterise DRXOR2_CK tt_vbn0 B_L.Y_L.rise --out $folder] code output
+    if {$code} {
+        return "DRXOR2_CK B_L.Y_L.rise failed: $output"
+    }
+    set found [lindex [dict get [result $folder] transition] {*}$point]
+
+    set reference [file join $out DRXOR2_CK reference]
+    file mkdir $reference
+    set deck [one_point [char::read_text [file join $folder deck.sp]] $point 1e-12]
+    set entries [char::results [char::simulate $reference $deck]]
+    set entry [lsearch -inline -index 1 [lmap entry $entries {
+        list $entry [dict get $entry kind]
+    }] table]
+    set expected [expr {[dict get [lindex $entry 0] at_high] - [dict get [lindex $entry 0] at_low]}]
+
+    if {abs($found - $expected) > max(0.05 * $expected, 2e-12)} {
+        return [format "transition %.2f ps, %.2f ps at a 1 ps step" \
+            [expr {$found * 1e12}] [expr {$expected * 1e12}]]
+    }
+    return ok
+}
+
+test characterise-slow-input {an evaluation edge under a 1 ns input slew keeps its transition} -body {
+    characteriser::slow_input
+} -result ok
+
+# ----------------------------------------------------------------------
 # Kit comparison
 # ----------------------------------------------------------------------
 

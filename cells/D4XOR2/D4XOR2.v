@@ -59,12 +59,12 @@ module D4XOR2 (A_H, A_L, B_H, B_L, Y_H, Y_L);
     // (rise, fall) in ns: centre entry of each cell_rise and cell_fall table
     specify
         if (B_L) (A_H +=> Y_H) = (0.1272, 0.0000);
-        if (B_H) (A_L +=> Y_H) = (0.1236, 0.0000);
-        if (A_L) (B_H +=> Y_H) = (0.1175, 0.2265);
-        if (A_H) (B_L +=> Y_H) = (0.1156, 0.2079);
+        if (B_H) (A_L +=> Y_H) = (0.1235, 0.0000);
+        if (A_L) (B_H +=> Y_H) = (0.1174, 0.2264);
+        if (A_H) (B_L +=> Y_H) = (0.1155, 0.2078);
         if (B_H) (A_H +=> Y_L) = (0.1241, 0.0000);
         if (B_L) (A_L +=> Y_L) = (0.1273, 0.0000);
-        if (A_H) (B_H +=> Y_L) = (0.1174, 0.2258);
+        if (A_H) (B_H +=> Y_L) = (0.1173, 0.2258);
         if (A_L) (B_L +=> Y_L) = (0.1157, 0.2082);
     endspecify
     // end of the generated specify block

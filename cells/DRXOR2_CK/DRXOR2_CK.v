@@ -48,7 +48,7 @@ module DRXOR2_CK (CK, A_H, A_L, B_H, B_L, Y_H, Y_L);
     // (rise, fall) in ns: centre entry of each cell_rise and cell_fall table
     specify
         if ((A_H & B_L) | (A_L & B_H)) (CK +=> Y_H)  = (0.1245, 0.2454);
-        if (CK & B_L)                  (A_H +=> Y_H) = (0.1300, 0.0000);
+        if (CK & B_L)                  (A_H +=> Y_H) = (0.1301, 0.0000);
         if (CK & B_H)                  (A_L +=> Y_H) = (0.1300, 0.0000);
         if (CK & A_L)                  (B_H +=> Y_H) = (0.1254, 0.0000);
         if (CK & A_H)                  (B_L +=> Y_H) = (0.1224, 0.0000);
