@@ -27,7 +27,7 @@ proc bench::fail {message} {
 # The deck of char::deck cut down to one table point: the same circuit,
 # sources and measures, with the point's slew and load as parameters,
 # and the stop and the largest step that the session gave the point.
-proc bench::point_deck {cell arc corner state slew load span slew_index load_index} {
+proc bench::point_deck {cell arc corner state slew load span tmax slew_index load_index} {
     variable name
     variable netlist
     set steps [char::steps_of $arc]
@@ -37,12 +37,7 @@ proc bench::point_deck {cell arc corner state slew load span slew_index load_ind
         [char::level_name [dict get $arc related] [expr {$steps - 1}]]]
     dict set arc input_edge [expr {$before == 0 ? "rise" : "fall"}]
 
-    # stop and largest step
-    set ramp     [expr {$slew / 0.6}]
-    set expected [expr {($span - $ramp) / $::char::multiple}]
-    set tmax     [expr {$expected / $::char::tmax_share}]
-    set tmax     [expr {min(max($tmax, $::char::tmax_least), $::char::tmax_most)}]
-    set stop     [expr {$edge + $span}]
+    set stop [expr {$edge + $span}]
 
     # circuit
     set params [list slew $slew load $load hold $::char::step setup $::char::setup_ramp]
@@ -59,6 +54,7 @@ proc bench::point_deck {cell arc corner state slew load span slew_index load_ind
     lappend text "tran 1p [char::number $stop] 0 [char::number $tmax]"
     lappend text {*}[char::measures $arc $cell $corner [char::number $edge] end]
     lappend text "let span = [char::number $span]"
+    lappend text "let step = [char::number $tmax]"
     lappend text [char::echo_point table chosen $slew_index $load_index]
     lappend text .endc
     lappend text .end
@@ -97,18 +93,19 @@ proc bench::main {} {
     }
     set session_time [expr {([clock milliseconds] - $start) / 1000.0}]
     set result [char::read_text [file join $session result.tcl]]
-    set spans [dict create]
+    set windows [dict create]
     foreach entry [char::results [char::read_text [file join $session deck.out]]] {
         if {[dict get $entry kind] eq "table"} {
-            dict set spans [list [dict get $entry slew] [dict get $entry load]] [dict get $entry span]
+            dict set windows [list [dict get $entry slew] [dict get $entry load]] \
+                [list [dict get $entry span] [dict get $entry step]]
         }
     }
     set state [lindex [dict get $arc states] [dict get $result chosen]]
 
     # one process per point
     set points [expr {[llength $::char::slews] * [llength $::char::loads]}]
-    if {[dict size $spans] != $points} {
-        fail "the session gave [dict size $spans] table points, expected $points"
+    if {[dict size $windows] != $points} {
+        fail "the session gave [dict size $windows] table points, expected $points"
     }
     set logs [dict create]
     set start [clock milliseconds]
@@ -116,7 +113,7 @@ proc bench::main {} {
         foreach load $::char::loads load_index {0 1 2 3 4} {
             set key [list $slew_index $load_index]
             set text [point_deck $cell $arc $corner $state $slew $load \
-                [dict get $spans $key] $slew_index $load_index]
+                {*}[dict get $windows $key] $slew_index $load_index]
             set point [file join $folder points ${slew_index}_$load_index]
             file mkdir $point
             dict set logs $key [char::simulate $point $text]

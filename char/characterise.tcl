@@ -249,7 +249,7 @@ proc char::measures {arc cell corner edge_time stop} {
 
 proc char::echo_point {kind state slew load} {
     set text "echo \"result $kind $state $slew $load"
-    foreach value {delay at_low at_high charge_vdd charge_input charge_vbn span} {
+    foreach value {delay at_low at_high charge_vdd charge_input charge_vbn span step} {
         append text " $value \$&$value"
     }
     return "$text\""
@@ -385,6 +385,7 @@ proc char::deck {name cell arc corner netlist} {
             lappend text "tran 1p $stop 0 [number $search_tmax]"
             lappend text {*}[measures $arc $cell $corner [number $edge] $stop]
             lappend text "let span = [number [expr {$stop - $edge}]]"
+            lappend text "let step = [number $search_tmax]"
             lappend text [echo_point search $index $slew_index $load_index]
             lappend text "let value = \$total_$index + delay"
             lappend text "set total_$index = \"\$&value\""
@@ -448,6 +449,7 @@ proc char::deck {name cell arc corner netlist} {
             lappend text "tran 1p \$stop 0 \$tmax"
             lappend text {*}[measures $arc $cell $corner [number $edge] end]
             lappend text "let span = \$stop - [number $edge]"
+            lappend text "let step = \$tmax"
             lappend text [echo_point table chosen $slew_index $load_index]
         }
     }

@@ -82,6 +82,7 @@ proc characteriser::crossing {name stop until} {
     lappend lines "tran 1p $stop 0 1p"
     lappend lines {*}[char::measures $arc $cell $corner $edge $until]
     lappend lines "let span = [char::number [expr {$stop - $edge}]]"
+    lappend lines "let step = 1e-12"
     lappend lines [char::echo_point table 0 0 0]
     lappend lines .endc .end
 
