@@ -217,7 +217,9 @@ cell, corner and arc, and writes ``lib/ipdex_tt_vbn0.lib`` and
 1 ns by five loads from 1 to 100 fF. Delays are taken at 50 % of the supply
 and slews from 20 to 80 %, with straight input ramps. Each arc is taken in
 the slowest of the side states that its condition allows, which the session
-finds at three grid points before it sweeps the table. The dual-rail cells
+finds at three grid points before it sweeps the table. Each table point runs
+with a largest time step of a tenth of the output transition that those
+three points give at its load, between 1 and 20 ps. The dual-rail cells
 have an evaluation arc from each input rail to the output that it raises,
 and return-to-null arcs from CK of DRXOR2_CK and from the B rails of D4XOR2,
 which give the fall tables. The Verilog models carry the centre entry of
@@ -237,16 +239,16 @@ the mean over the static states that the arcs pass through.
 Cell       Corner   Input, fF  FO4 rise,   FO4 fall,   Energy, fJ  Leakage, pW
                                ps          ps
 =========  =======  =========  ==========  ==========  ==========  ===========
-INVBB_1    tt_vbn0  3.50       66.5        66.5        1.89        60.3
-INVBB_1    ss_vbn0  3.37       105.3       106.1       1.57        320.1
-INVBB_4    tt_vbn0  12.52      58.8        58.8        5.89        241.1
-INVBB_4    ss_vbn0  12.03      91.8        92.3        4.80        1280.2
+INVBB_1    tt_vbn0  3.49       66.5        66.5        1.86        60.3
+INVBB_1    ss_vbn0  3.37       105.2       106.1       1.55        320.1
+INVBB_4    tt_vbn0  12.52      59.1        58.9        5.86        241.1
+INVBB_4    ss_vbn0  12.03      92.1        92.3        4.76        1280.2
 TIEBB      tt_vbn0                                                 37.1
 TIEBB      ss_vbn0                                                 8.4
-DRXOR2_CK  tt_vbn0  3.92-6.15  121.2       239.5       14.75       475.6
-DRXOR2_CK  ss_vbn0  3.76-5.92  191.8       376.1       11.80       2500.0
-D4XOR2     tt_vbn0  4.00-9.60  135.2       255.3       15.93       517.5
-D4XOR2     ss_vbn0  3.90-9.33  215.7       405.5       12.88       2687.7
+DRXOR2_CK  tt_vbn0  3.92-6.16  121.2       239.5       14.75       475.6
+DRXOR2_CK  ss_vbn0  3.76-5.92  191.9       376.1       11.80       2500.0
+D4XOR2     tt_vbn0  3.99-9.60  135.3       255.4       15.94       517.5
+D4XOR2     ss_vbn0  3.89-9.34  215.8       405.6       12.89       2687.7
 =========  =======  =========  ==========  ==========  ==========  ===========
 
 The slowest arcs of DRXOR2_CK are CK to Y_H, rising and falling, and those of
@@ -268,14 +270,13 @@ the inner nodes of the dual-rail cells settle slowly after charge sharing.
 
 ``make bench-char`` times one 5 by 5 arc of INVBB_1 at tt twice, as the
 project's one session per arc and as one ngspice process per table point,
-with the same decks, which give the same delays. On the clone of the run
-named in section 8 it read 0.090 s per point in the session and 0.247 s per
-point as separate processes, a ratio of 2.8, and on a clean clone of commit
-0cbd460, whose characteriser is the same, it read 3.2. Both are under the
+with the same decks and largest steps, which give the same delays. On the
+clone of the run named in section 8 it read 0.171 s per point in the session
+and 0.351 s per point as separate processes, a ratio of 2.0, under the
 project's aim of 5. Starting ngspice and reading the models adds about
-0.16 s to each point, twice the transient itself, so no saving in starts
-alone can reach 5 on an arc this small. The session time includes its three
-search runs and its leakage run.
+0.18 s to each point, about as long as the transient itself, so no saving
+in starts alone can reach 5 on an arc this small. The session time includes
+its three search runs and its leakage run.
 
 7. Routed block
 ================
@@ -297,13 +298,13 @@ Instances                              193, of which 26 logic, 6 TAPBB,
                                        6 ENDBB and 155 FILLBB
 Utilisation before fill                68 % (786 um2 of the core)
 Tap columns                            sites 39 and 119 of every row
-Wire length, Metal2                    191 um
-Wire length, Metal3                    851 um
-Wire length, Metal4                    389 um
+Wire length, Metal2                    198 um
+Wire length, Metal3                    850 um
+Wire length, Metal4                    391 um
 Wire length, Metal1 and Metal5         0 um
-Vias                                   358
+Vias                                   364
 Router violations                      0
-Flow run time                          6.9 s
+Flow run time                          6.5 s
 =====================================  ====================================
 
 The rows alternate R0 and MX from the bottom, so rows 0 and 1 share a VDD edge
@@ -324,7 +325,7 @@ its own well.
 =======
 
 The figures of sections 2, 5, 6 and 7 come from ``.ci/run`` on a clean clone
-of commit d40a58d, whose ``signoff run`` ended SIGNOFF OPEN, and from
+of commit a8f7ff0, whose ``signoff run`` ended SIGNOFF OPEN, and from
 ``make timing-summary``, ``make bench-char`` and ``make a-first-paths`` run
 afterwards in that clone.
 In that run ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``rebuilt``
@@ -335,7 +336,8 @@ a_first_hold, keeper_hold and low_hold. ``faults`` caught the precharge fault
 in ``logic``, in null_return and in a_first_hold, tapbb_no_ptap in the
 block's LVS, and row_without_tap_ties in ``make well-ties``. The entries
 d4xor2_precharge_on_a_crowbar and row_without_tap stand in
-``signoff/pending``. The project's own tests passed 228 of 228. The whole
-``.ci/run``, characterisation included, took 6 min 51 s on 8 cores, and
-14 min 45 s when held to 2 cores with ``taskset -c 0,1``. In that run the keeper
-bench took 51 s of one core and the sequence bench 14 to 15 s per corner.
+``signoff/pending``. The project's own tests passed 229 of 229. The whole
+``.ci/run``, characterisation included, took 9 min 3 s on 8 cores, and
+21 min 48 s when held to 2 cores with ``taskset -c 0,1``. In that run the
+keeper bench took 49 s of one core and the sequence bench 12 to 13 s per
+corner.
