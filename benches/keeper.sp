@@ -23,7 +23,7 @@ vbody    vbn  0  @VBN@
 vvalid   valid  0  pwl(0 0 @T_VALID@ 0 @T_VALID_TOP@ {supply})
 veval    eval   0  pwl(0 0 @T_EVAL@ 0 @T_EVAL_TOP@ {supply})
 
-* A rails of the low-hold copies, back to null after evaluation
+* data rails of the low-hold copies, back to null after evaluation
 vnull    anull  0  pwl(0 0 @T_VALID@ 0 @T_VALID_TOP@ {supply} @T_NULL@ {supply} @T_NULL_TOP@ 0)
 
 * D4XOR2, precharged while B is null, evaluated by the B rail that rises
@@ -40,6 +40,14 @@ xlh_hl   anull  0      0      eval   lhhlh  lhhll  vdd  0    vbn  D4XOR2
 xlh_lh   0      anull  eval   0      lhlhh  lhlhl  vdd  0    vbn  D4XOR2
 xlh_hh   anull  0      eval   0      lhhhh  lhhhl  vdd  0    vbn  D4XOR2
 xlh_ll   0      anull  0      eval   lhllh  lhlll  vdd  0    vbn  D4XOR2
+
+* DRXOR2_CK holding its output with CK high and both pairs null. The
+* discharged node floats with its keeper off, as in D4XOR2's low hold.
+*        CK    A_H    A_L    B_H    B_L    Y_H    Y_L    VDD  VSS  VBN
+xck_hl   eval  anull  0      0      anull  ckhlh  ckhll  vdd  0    vbn  DRXOR2_CK
+xck_lh   eval  0      anull  anull  0      cklhh  cklhl  vdd  0    vbn  DRXOR2_CK
+xck_hh   eval  anull  0      anull  0      ckhhh  ckhhl  vdd  0    vbn  DRXOR2_CK
+xck_ll   eval  0      anull  0      anull  ckllh  cklll  vdd  0    vbn  DRXOR2_CK
 
 * DRXOR2_CK, precharged while CK is low, evaluated when CK rises
 *        CK    A_H    A_L    B_H    B_L    Y_H    Y_L    VDD  VSS  VBN
@@ -78,7 +86,8 @@ xdr_lh   eval  0      valid  valid  0      drlhh  drlhl  vdd  0    vbn  DRXOR2_C
 .meas tran dr_lh_other find v(xdr_lh.dh) at=@T_END@
 
 * low hold
-* A unlike B holds Y_H (copies hl, lh), and A equal to B holds Y_L (hh, ll).
+* A unlike B holds Y_H (copies hl, lh), and A equal to B holds Y_L (hh, ll),
+* in both cells.
 * Each fall is measured on the held output plus wend, which drops by the
 * supply just past the window's end, because a measure that finds no fall
 * prints an error that voids the run. A fall past the end reads the window.
@@ -88,6 +97,10 @@ elh_hl   lhhlw  wend  lhhlh  0  1
 elh_lh   lhlhw  wend  lhlhh  0  1
 elh_hh   lhhhw  wend  lhhhl  0  1
 elh_ll   lhllw  wend  lhlll  0  1
+eck_hl   ckhlw  wend  ckhlh  0  1
+eck_lh   cklhw  wend  cklhh  0  1
+eck_hh   ckhhw  wend  ckhhl  0  1
+eck_ll   ckllw  wend  cklll  0  1
 .meas tran lh_null      when v(anull)=@HALF@ fall=1
 .meas tran lh_end       param='window_end'
 .meas tran lh_hl_before find v(lhhlh) at=@T_NULL@
@@ -102,6 +115,18 @@ elh_ll   lhllw  wend  lhlll  0  1
 .meas tran lh_ll_before find v(lhlll) at=@T_NULL@
 .meas tran lh_ll_other  max  v(lhllh) from=@T_EVAL@ to=@T_END@
 .meas tran lh_ll_fall   when v(lhllw)=@HELD@ fall=1 from=@T_NULL@
+.meas tran ck_hl_before find v(ckhlh) at=@T_NULL@
+.meas tran ck_hl_other  max  v(ckhll) from=@T_EVAL@ to=@T_END@
+.meas tran ck_hl_fall   when v(ckhlw)=@HELD@ fall=1 from=@T_NULL@
+.meas tran ck_lh_before find v(cklhh) at=@T_NULL@
+.meas tran ck_lh_other  max  v(cklhl) from=@T_EVAL@ to=@T_END@
+.meas tran ck_lh_fall   when v(cklhw)=@HELD@ fall=1 from=@T_NULL@
+.meas tran ck_hh_before find v(ckhhl) at=@T_NULL@
+.meas tran ck_hh_other  max  v(ckhhh) from=@T_EVAL@ to=@T_END@
+.meas tran ck_hh_fall   when v(ckhhw)=@HELD@ fall=1 from=@T_NULL@
+.meas tran ck_ll_before find v(cklll) at=@T_NULL@
+.meas tran ck_ll_other  max  v(ckllh) from=@T_EVAL@ to=@T_END@
+.meas tran ck_ll_fall   when v(ckllw)=@HELD@ fall=1 from=@T_NULL@
 
 * at least @STEPS@ time steps in the hold, however smooth the waveforms,
 * and one edge time past its end so that every measure finds its time

@@ -15,7 +15,7 @@ namespace eval keeper {
     variable hold            1e-6
     variable steps           2000
 
-    # edges of A, B and CK, and A's null in the low-hold copies
+    # edges of A, B and CK, and the rails' null in the low-hold copies
     variable valid_time      1e-9
     variable evaluation_time 3e-9
     variable null_time       4e-9
@@ -38,12 +38,16 @@ namespace eval keeper {
         dr_lh DRXOR2_CK dl dh
     }
 
-    # low-hold copy of D4XOR2, held output, and the output that stays low
+    # low-hold copy, cell, held output, and the output that stays low
     variable holds {
-        lh_hl Y_H Y_L
-        lh_lh Y_H Y_L
-        lh_hh Y_L Y_H
-        lh_ll Y_L Y_H
+        lh_hl D4XOR2    Y_H Y_L
+        lh_lh D4XOR2    Y_H Y_L
+        lh_hh D4XOR2    Y_L Y_H
+        lh_ll D4XOR2    Y_L Y_H
+        ck_hl DRXOR2_CK Y_H Y_L
+        ck_lh DRXOR2_CK Y_H Y_L
+        ck_hh DRXOR2_CK Y_L Y_H
+        ck_ll DRXOR2_CK Y_L Y_H
     }
 }
 
@@ -187,7 +191,7 @@ proc keeper::measures {log} {
         }
     }
     lappend names lh_null lh_end
-    foreach {copy held other} $holds {
+    foreach {copy cell held other} $holds {
         foreach part {before other fall} {
             lappend names ${copy}_$part
         }
@@ -253,9 +257,10 @@ proc keeper::nodes {droops vbn} {
 }
 
 # The low hold of every low-hold copy, in ns, as a dict {COPY ns}. It runs
-# from A's null to the held output's fall through 90 % of the supply, and
-# a fall past the window's end reads the window's length. A copy whose
-# held output had not evaluated, or whose other output rose, fails.
+# from the rails' null to the held output's fall through 90 % of the
+# supply, and a fall past the window's end reads the window's length. A
+# copy whose held output had not evaluated, or whose other output rose,
+# fails.
 proc keeper::low_holds {values} {
     variable holds
     variable supply
@@ -264,20 +269,20 @@ proc keeper::low_holds {values} {
     set null [dict get $values lh_null]
     set end  [dict get $values lh_end]
     if {$end <= $null} {
-        fail "the low hold's window ends ($end s) before A's null ($null s)"
+        fail "the low hold's window ends ($end s) before the rails' null ($null s)"
     }
     set times {}
-    foreach {copy held other} $holds {
+    foreach {copy cell held other} $holds {
         set before [dict get $values ${copy}_before]
         set rest   [dict get $values ${copy}_other]
         set fall   [dict get $values ${copy}_fall]
         if {$before < $high * $supply} {
-            fail "D4XOR2 $held of low-hold copy $copy never evaluated\
-                ([format %.3f $before] V just before A's null, not\
+            fail "$cell $held of low-hold copy $copy never evaluated\
+                ([format %.3f $before] V just before the rails' null, not\
                 [format %.3f [expr {$high * $supply}]] V), so it has no low hold"
         }
         if {$rest > $low * $supply} {
-            fail "D4XOR2 $other of low-hold copy $copy did not stay low\
+            fail "$cell $other of low-hold copy $copy did not stay low\
                 ([format %.3f $rest] V at most, not [format %.3f [expr {$low * $supply}]] V),\
                 so the copy did not evaluate one output alone"
         }
@@ -294,14 +299,19 @@ proc keeper::low_holds {values} {
 proc keeper::outputs {times vbn} {
     variable holds
     set figures {}
-    foreach {copy held other} $holds {
-        set name d4xor2_[string tolower [string map {_ ""} $held]]_low_hold_[vbn_name $vbn]_ns
+    foreach {copy cell held other} $holds {
+        set name [string tolower $cell]_[string tolower [string map {_ ""} $held]]_low_hold_[vbn_name $vbn]_ns
         set value [dict get $times $copy]
         if {![dict exists $figures $name] || $value < [dict get $figures $name]} {
             dict set figures $name $value
         }
     }
     return $figures
+}
+
+# The figures of one cell, by the start of their names.
+proc keeper::of_cell {figures cell} {
+    dict filter $figures key [string tolower $cell]_*
 }
 
 # The smallest value of a dict of figures.
@@ -349,7 +359,8 @@ proc keeper::main {} {
     dict for {name value} $holding {
         puts [format "%s = %.3f" $name $value]
     }
-    puts [format "low_hold_ns = %.3f" [least $holding]]
+    puts [format "low_hold_ns = %.3f" [least [of_cell $holding D4XOR2]]]
+    puts [format "ck_hold_ns = %.3f" [least [of_cell $holding DRXOR2_CK]]]
 }
 
 if {[info exists ::argv0]

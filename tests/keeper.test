@@ -48,15 +48,17 @@ test keeper-worst-last {the worst copy and node come last} -body {
 # The low hold
 # ----------------------------------------------------------------------
 
-# Each copy's low hold, each held output's figure and the least, from an
-# ngspice log, to 1 ps. In the case logs A's null is at 4.025 ns and the
-# window ends at 1003 ns, so the window is 998.975 ns long.
+# Each copy's low hold, each held output's figure and the least of each
+# cell, D4XOR2 first, from an ngspice log, to 1 ps. In the case logs the
+# rails' null is at 4.025 ns and the window ends at 1003 ns, so the
+# window is 998.975 ns long.
 proc kt::holds {log vbn} {
     set times [keeper::low_holds [keeper::measures $log]]
     set outputs [keeper::outputs $times $vbn]
     return [list [dict map {name value} $times {format %.3f $value}] \
         [dict map {name value} $outputs {format %.3f $value}] \
-        [format %.3f [keeper::least $outputs]]]
+        [format %.3f [keeper::least [keeper::of_cell $outputs D4XOR2]]] \
+        [format %.3f [keeper::least [keeper::of_cell $outputs DRXOR2_CK]]]]
 }
 
 test keeper-least-orders {the smaller of two unequal low holds wins in both orders} -body {
@@ -64,32 +66,35 @@ test keeper-least-orders {the smaller of two unequal low holds wins in both orde
 } -result {296.0 296.0}
 
 # first.out: the shorter copy of each output comes first (lh_hl 296 ns
-# before lh_lh 396 ns, lh_hh 346 ns before lh_ll 446 ns), and the shorter
-# output is the first one.
+# before lh_lh 396 ns, lh_hh 346 ns before lh_ll 446 ns, and the same
+# order 20 ns longer in DRXOR2_CK), and the shorter output is the first
+# one.  D4XOR2's hold is the shorter, so it must not give DRXOR2_CK's.
 test keeper-low-first {the shortest copy and output come first} -body {
     kt::holds $kt::cases/first.out 0.4
-} -result {{lh_hl 296.000 lh_lh 396.000 lh_hh 346.000 lh_ll 446.000} {d4xor2_yh_low_hold_vbn400_ns 296.000 d4xor2_yl_low_hold_vbn400_ns 346.000} 296.000}
+} -result {{lh_hl 296.000 lh_lh 396.000 lh_hh 346.000 lh_ll 446.000 ck_hl 316.000 ck_lh 416.000 ck_hh 366.000 ck_ll 466.000} {d4xor2_yh_low_hold_vbn400_ns 296.000 d4xor2_yl_low_hold_vbn400_ns 346.000 drxor2_ck_yh_low_hold_vbn400_ns 316.000 drxor2_ck_yl_low_hold_vbn400_ns 366.000} 296.000 316.000}
 
 # last.out: the shorter copy of each output comes second (lh_lh 346 ns
-# after lh_hl 396 ns, lh_ll 296 ns after lh_hh 446 ns), the shorter output
-# is the last, and the reverse bias point is named vbnm250.
+# after lh_hl 396 ns, lh_ll 296 ns after lh_hh 446 ns, and the same order
+# 10 ns shorter in DRXOR2_CK), the shorter output is the last, and the
+# reverse bias point is named vbnm250.  DRXOR2_CK's hold is the shorter,
+# so it must not give D4XOR2's.
 test keeper-low-last {the shortest copy and output come last} -body {
     kt::holds $kt::cases/last.out -0.25
-} -result {{lh_hl 396.000 lh_lh 346.000 lh_hh 446.000 lh_ll 296.000} {d4xor2_yh_low_hold_vbnm250_ns 346.000 d4xor2_yl_low_hold_vbnm250_ns 296.000} 296.000}
+} -result {{lh_hl 396.000 lh_lh 346.000 lh_hh 446.000 lh_ll 296.000 ck_hl 386.000 ck_lh 336.000 ck_hh 436.000 ck_ll 286.000} {d4xor2_yh_low_hold_vbnm250_ns 346.000 d4xor2_yl_low_hold_vbnm250_ns 296.000 drxor2_ck_yh_low_hold_vbnm250_ns 336.000 drxor2_ck_yl_low_hold_vbnm250_ns 286.000} 296.000 286.000}
 
 # never.out: no copy falls in the window, so each fall measure finds the
 # fall that the deck forces just past the window's end (as the deck
 # prints it at +0.4 V), and every copy reads the window's length.
 test keeper-low-never {a copy that never falls reads the window's length} -body {
     kt::holds $kt::cases/never.out 0.4
-} -result {{lh_hl 998.975 lh_lh 998.975 lh_hh 998.975 lh_ll 998.975} {d4xor2_yh_low_hold_vbn400_ns 998.975 d4xor2_yl_low_hold_vbn400_ns 998.975} 998.975}
+} -result {{lh_hl 998.975 lh_lh 998.975 lh_hh 998.975 lh_ll 998.975 ck_hl 998.975 ck_lh 998.975 ck_hh 998.975 ck_ll 998.975} {d4xor2_yh_low_hold_vbn400_ns 998.975 d4xor2_yl_low_hold_vbn400_ns 998.975 drxor2_ck_yh_low_hold_vbn400_ns 998.975 drxor2_ck_yl_low_hold_vbn400_ns 998.975} 998.975 998.975}
 
-# window_edge.out: lh_hl falls 10 ps before the window's end and reads
-# 10 ps less than the window, lh_lh falls 10 ps past it and reads the
-# window, as do lh_hh and lh_ll, which never fall.
+# window_edge.out: lh_hl and ck_hl fall 10 ps before the window's end
+# and read 10 ps less than the window, lh_lh and ck_lh fall 10 ps past it
+# and read the window, as do the hh and ll copies, which never fall.
 test keeper-low-window-edge {a fall just inside the window counts, one just past it reads the window} -body {
     kt::holds $kt::cases/window_edge.out 0
-} -result {{lh_hl 998.965 lh_lh 998.975 lh_hh 998.975 lh_ll 998.975} {d4xor2_yh_low_hold_vbn0_ns 998.965 d4xor2_yl_low_hold_vbn0_ns 998.975} 998.965}
+} -result {{lh_hl 998.965 lh_lh 998.975 lh_hh 998.975 lh_ll 998.975 ck_hl 998.965 ck_lh 998.975 ck_hh 998.975 ck_ll 998.975} {d4xor2_yh_low_hold_vbn0_ns 998.965 d4xor2_yl_low_hold_vbn0_ns 998.975 drxor2_ck_yh_low_hold_vbn0_ns 998.965 drxor2_ck_yl_low_hold_vbn0_ns 998.975} 998.965 998.965}
 
 # ----------------------------------------------------------------------
 # Refusals
@@ -107,12 +112,17 @@ test keeper-no-start {a held node that never reached its start level fails} -bod
     keeper::droops [keeper::measures $kt::cases/no_start.out]
 } -returnCodes error -result {keeper: DRXOR2_CK dh of copy dr_ll never reached its start level (0.230 V at the start of the hold, not 1.188 V), so it has no droop}
 
-# no_eval.out: lh_lh's Y_H is at 22 mV just before A's null; it never
-# falls through 90 % either, so only this check stops a hold of the
+# no_eval.out: lh_lh's Y_H is at 22 mV just before the rails' null. It
+# never falls through 90 % either, so only this check stops a hold of the
 # window's length.
 test keeper-low-no-eval {a held output that never evaluated fails} -body {
     keeper::low_holds [keeper::measures $kt::cases/no_eval.out]
-} -returnCodes error -result {keeper: D4XOR2 Y_H of low-hold copy lh_lh never evaluated (0.022 V just before A's null, not 1.188 V), so it has no low hold}
+} -returnCodes error -result {keeper: D4XOR2 Y_H of low-hold copy lh_lh never evaluated (0.022 V just before the rails' null, not 1.188 V), so it has no low hold}
+
+# ck_no_eval.out: ck_hh's Y_L is at 30 mV just before the rails' null.
+test keeper-ck-no-eval {a DRXOR2_CK low-hold copy that never evaluated fails} -body {
+    keeper::low_holds [keeper::measures $kt::cases/ck_no_eval.out]
+} -returnCodes error -result {keeper: DRXOR2_CK Y_L of low-hold copy ck_hh never evaluated (0.030 V just before the rails' null, not 1.188 V), so it has no low hold}
 
 test keeper-low-other-high {a low-hold copy whose other output rose fails} -body {
     keeper::low_holds [keeper::measures $kt::cases/other_high.out]

@@ -14,12 +14,21 @@ module DRXOR2_CK (CK, A_H, A_L, B_H, B_L, Y_H, Y_L);
     output Y_H;
     output Y_L;
 
+    // An evaluated output decays once CK has stayed high this long with a
+    // pair null (Ipdex datasheet, section 5), so the model gives X then.
+    parameter longest_hold = 100;
+
     reg held_h;
     reg held_l;
 
+    // parked rises when a pair returns to null before CK falls. expired
+    // follows it after the longest hold and falls with it at once.
+    wire parked = CK & ((!A_H & !A_L) | (!B_H & !B_L)) & (held_h | held_l);
+    wire #(longest_hold, 0) expired = parked;
+
     // The block reads the ports themselves, since a wire derived from them
     // may not have changed yet when it runs.
-    always @(CK or A_H or A_L or B_H or B_L) begin
+    always @(CK or A_H or A_L or B_H or B_L or expired) begin
         if (CK === 1'b0)
             {held_h, held_l} = 2'b00;
         else if (CK !== 1'b1)
@@ -35,7 +44,9 @@ module DRXOR2_CK (CK, A_H, A_L, B_H, B_L, Y_H, Y_L);
                     {held_h, held_l} = 2'bxx;
 
             // hold while either pair is null
-            4'b0000, 4'b1000, 4'b0100, 4'b0010, 4'b0001: ;
+            4'b0000, 4'b1000, 4'b0100, 4'b0010, 4'b0001:
+                if (expired === 1'b1)
+                    {held_h, held_l} = 2'bxx;
 
             default: {held_h, held_l} = 2'bxx;
         endcase

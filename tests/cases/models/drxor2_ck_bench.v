@@ -74,6 +74,37 @@ module drxor2_ck_bench;
         b_l = 1'b0;
         #1;
 
+        // a pair null with CK high, just inside and just past the longest hold
+        ck = 1'b1;
+        a_h = 1'b1;
+        b_l = 1'b1;
+        #1 b_l = 1'b0;
+        #99.9 show("hold.inside");
+        #0.2 show("hold.past");
+        ck = 1'b0;
+        #1 show("hold.null");
+        ck = 1'b1;
+        b_h = 1'b1;
+        #1 show("hold.next");
+        ck = 1'b0;
+        a_h = 1'b0;
+        b_h = 1'b0;
+        #1;
+
+        // two parked spells of 60 ns in separate cycles
+        ck = 1'b1;
+        a_l = 1'b1;
+        b_l = 1'b1;
+        #1 a_l = 1'b0;
+        #60 ck = 1'b0;
+        #1 ck = 1'b1;
+        a_l = 1'b1;
+        #1 a_l = 1'b0;
+        #60 show("hold.two_cycles");
+        ck = 1'b0;
+        b_l = 1'b0;
+        #1;
+
         // both rails of a pair high
         ck = 1'b1;
         b_h = 1'b1;
