@@ -119,7 +119,7 @@ when CK rises, and its inputs rise only before or during evaluation. D4XOR2
 has no clock. It precharges while its B pair is null and evaluates when B_H
 or B_L rises, and its A pair may become valid before or after B. Each cell
 holds an evaluated output until it precharges, even when its other inputs
-return to null first.
+return to null first, for as long as the two bounds below allow.
 
 D4XOR2 lets A return to null before B for at most 100 ns from A's null to
 B's null, which is the protocol's longest gap. While A is null and B valid,
@@ -127,12 +127,18 @@ the discharged dynamic node floats with its keeper off and the precharge
 stack leaks into it, so the held output decays after a time that section 5.3
 gives at the leakage corner.
 
+DRXOR2_CK lets CK stay high for at most 100 ns once either input pair has
+returned to null, which is the protocol's longest hold. While a pair is null
+and CK is high, the discharged dynamic node floats in the same way, so a
+clock that pauses for longer must pause low or with both pairs valid.
+
 The Verilog models follow the same protocol. Each holds an evaluated output
 until CK falls or B returns to null, and drives X on both outputs when an
 input evaluates again to the other value before that or when both rails of a
 pair are high. The D4XOR2 model also drives X once A has been null for
-100 ns with B valid, so that a simulation of a datapath that parks A shows
-the violation.
+100 ns with B valid, and the DRXOR2_CK model once CK has stayed high for
+100 ns with a pair null, so that a simulation of a datapath that parks A or
+pauses its clock high shows the violation.
 
 5.2 Sequencing of D4XOR2
 ------------------------
@@ -187,25 +193,32 @@ VDD.
 
 The same bench evaluates D4XOR2 in each of its four input states, returns A
 to null 1 ns later with B valid, and times the held output from A's null
-until it falls through 90 % of VDD. The table below gives the shorter of the
-two states that hold each output, from the same run, against the
-specification's 100 ns. A time of 999.0 ns is the whole window, in which the
+until it falls through 90 % of VDD. It evaluates DRXOR2_CK in each of its
+four input states when CK rises, returns both pairs to null 1 ns later with
+CK high, and times the held output from their null in the same way. The
+table below gives the shorter of the two states that hold each output, from
+the same run, against the bound of 100 ns in the rows low_hold (D4XOR2) and
+ck_hold (DRXOR2_CK). A time of 999.0 ns is the whole window, in which the
 output did not fall.
 
-=========  ==========  ==========  ============
-Output     VBN -0.25   VBN 0 V     VBN +0.4 V
-=========  ==========  ==========  ============
-Y_H        338.0 ns    361.3 ns    999.0 ns
-Y_L        341.7 ns    364.4 ns    999.0 ns
-=========  ==========  ==========  ============
+=========  ======  ==========  ==========  ============
+Cell       Output  VBN -0.25   VBN 0 V     VBN +0.4 V
+=========  ======  ==========  ==========  ============
+D4XOR2     Y_H     338.0 ns    361.3 ns    999.0 ns
+D4XOR2     Y_L     341.7 ns    364.4 ns    999.0 ns
+DRXOR2_CK  Y_H     413.3 ns    401.0 ns    999.0 ns
+DRXOR2_CK  Y_L     412.2 ns    399.9 ns    999.0 ns
+=========  ======  ==========  ==========  ============
 
-Reverse bias shortens the hold, because it weakens the off A devices that
-pull the floating node down against the stack's leakage, and forward bias
-lengthens it. The shortest hold is 3.4 times the protocol's longest gap, so
-the low node needs no keeper of its own. ``tests/keeper.test`` compares the
-hold of one state at VBN 0 V with the node's capacitance times its rise to
-the output inverter's 90 % point, divided by its leakage current, which gives
-399.0 ns against the bench's 390.4 ns.
+In D4XOR2 reverse bias shortens the hold, because it weakens the off A
+devices that pull the floating node down against the stack's leakage, and
+forward bias lengthens it. DRXOR2_CK holds about 3 % longer at VBN -0.25 V
+than at 0 V. The shortest holds are 3.4 times the longest gap for D4XOR2 and
+4.0 times the longest hold for DRXOR2_CK, so neither low node needs a keeper
+of its own. ``tests/keeper.test`` compares the hold of one D4XOR2 state at
+VBN 0 V with the node's capacitance times its rise to the output inverter's
+90 % point, divided by its leakage current, which gives 399.0 ns against the
+bench's 390.4 ns.
 
 6. Timing
 =========
@@ -271,12 +284,13 @@ the inner nodes of the dual-rail cells settle slowly after charge sharing.
 ``make bench-char`` times one 5 by 5 arc of INVBB_1 at tt twice, as the
 project's one session per arc and as one ngspice process per table point,
 with the same decks and largest steps, which give the same delays. On the
-clone of the run named in section 8 it read 0.171 s per point in the session
-and 0.351 s per point as separate processes, a ratio of 2.0, under the
-project's aim of 5. Starting ngspice and reading the models adds about
-0.18 s to each point, about as long as the transient itself, so no saving
-in starts alone can reach 5 on an arc this small. The session time includes
-its three search runs and its leakage run.
+clone of the run named in section 8 it read 0.103 s per point in the session
+and 0.255 s per point as separate processes, a ratio of 2.5, and on a clean
+clone of commit a8f7ff0, whose characteriser is the same, it read 2.0. Both
+are under the project's aim of 5. Starting ngspice and reading the models
+adds about 0.15 s to each point, more than the session's whole time per
+point, so no saving in starts alone can reach 5 on an arc this small. The
+session time includes its three search runs and its leakage run.
 
 7. Routed block
 ================
@@ -298,13 +312,13 @@ Instances                              193, of which 26 logic, 6 TAPBB,
                                        6 ENDBB and 155 FILLBB
 Utilisation before fill                68 % (786 um2 of the core)
 Tap columns                            sites 39 and 119 of every row
-Wire length, Metal2                    198 um
-Wire length, Metal3                    850 um
-Wire length, Metal4                    391 um
+Wire length, Metal2                    191 um
+Wire length, Metal3                    851 um
+Wire length, Metal4                    389 um
 Wire length, Metal1 and Metal5         0 um
-Vias                                   364
+Vias                                   358
 Router violations                      0
-Flow run time                          6.5 s
+Flow run time                          6.9 s
 =====================================  ====================================
 
 The rows alternate R0 and MX from the bottom, so rows 0 and 1 share a VDD edge
@@ -325,19 +339,21 @@ its own well.
 =======
 
 The figures of sections 2, 5, 6 and 7 come from ``.ci/run`` on a clean clone
-of commit a8f7ff0, whose ``signoff run`` ended SIGNOFF OPEN, and from
+of commit b796b34, whose ``signoff run`` ended SIGNOFF OPEN, and from
 ``make timing-summary``, ``make bench-char`` and ``make a-first-paths`` run
 afterwards in that clone.
 In that run ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``rebuilt``
 passed for all eight cells, ``original`` and ``logic`` for the five with
 devices and outputs, ``liberty`` and ``arcs`` for both libraries, ``routed``
 for the block, and ``spec`` passed the rows null_return, crowbar,
-a_first_hold, keeper_hold and low_hold. ``faults`` caught the precharge fault
-in ``logic``, in null_return and in a_first_hold, tapbb_no_ptap in the
-block's LVS, and row_without_tap_ties in ``make well-ties``. The entries
+a_first_hold, keeper_hold, low_hold and ck_hold. ``faults`` caught the
+precharge fault in ``logic``, in null_return and in a_first_hold,
+tapbb_no_ptap in the block's LVS, and row_without_tap_ties in
+``make well-ties``. The entries
 d4xor2_precharge_on_a_crowbar and row_without_tap stand in
-``signoff/pending``. The project's own tests passed 229 of 229. The whole
-``.ci/run``, characterisation included, took 9 min 3 s on 8 cores, and
-21 min 48 s when held to 2 cores with ``taskset -c 0,1``. In that run the
-keeper bench took 49 s of one core and the sequence bench 12 to 13 s per
-corner.
+``signoff/pending``. The project's own tests passed 233 of 233. The whole
+``.ci/run``, characterisation included, took 9 min 42 s on 8 cores. On a
+clean clone of commit a8f7ff0, whose characteriser is the same, it took
+21 min 48 s when held to 2 cores with ``taskset -c 0,1``. In the run of
+b796b34 the keeper bench took 55 s of one core and the sequence bench 10 to
+11 s per corner.

@@ -16,8 +16,8 @@ specification again and raised cases numbered R2-1 onwards. A review of the
 block and fault changes raised DR-13 to DR-17. DR-18 came from a trial of the
 bias rule, DR-19 and DR-20 from a trial of the chip's frame, DR-21 to DR-23
 from trials of the landed central cells, DR-24 to DR-28 from a review of
-the plan's changes after them, and DR-29 from a re-simulation of the shipped
-Liberty tables. This table states for each finding the case
+the plan's changes after them, DR-29 from a re-simulation of the shipped
+Liberty tables, and DR-30 from a long hold of the extracted DRXOR2_CK. This table states for each finding the case
 that fails, the fix taken and what covers it in this repository today. A
 cover that is not built yet is named with the pending row that holds it. The
 figures of DR-2 to DR-16 come from the ``signoff run`` inside ``.ci/run`` on
@@ -351,6 +351,13 @@ The findings are listed below in the order of their numbers.
        the table step followed the input ramp.
      - The step is a tenth of the output transition at the point's load.
      - ``characterise-slow-input`` against a 1 ps step.
+   * - DR-30
+     - medium
+     - With CK high and the pairs null, DRXOR2_CK loses its held output,
+       which its model held for ever.
+     - CK stays high at most 100 ns with a pair null, and the model then
+       gives X.
+     - Row ck_hold and ``models-drxor2-ck-loss``.
    * - R2-1
      - high
      - RING_INV1 and RING_INV4 are 101 plain inverters with no way to stop
