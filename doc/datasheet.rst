@@ -191,6 +191,13 @@ back within 0.1 mV of its start level 1 ns after the edge, where the keeper
 holds it about the leakage current times the keeper's on-resistance below
 VDD.
 
+These droops hold when the inner nodes under the held node start charged.
+When A rises after B in D4XOR2, or after CK in DRXOR2_CK, onto an inner node
+that an earlier cycle left discharged, which the protocol allows, the held
+node shares its charge with that node and dips by more than the
+specification's 100 mV until its keeper restores it. No output switches in
+that case.
+
 The same bench evaluates D4XOR2 in each of its four input states, returns A
 to null 1 ns later with B valid, and times the held output from A's null
 until it falls through 90 % of VDD. It evaluates DRXOR2_CK in each of its

@@ -115,11 +115,14 @@ The findings are listed below in the order of their numbers.
      - Keepers sized at ss lose about 19 times their margin to NMOS leakage
        at ff, 1.32 V, 125 C with forward bias, which no corner of the plan
        showed.
-     - Keepers are sized at that leakage corner, and a bench holds every
-       dynamic node for 1 us there with at most 100 mV of droop.
+     - Keepers are sized at that leakage corner, and a bench that starts
+       from charged inner nodes holds every dynamic node for 1 us there
+       with at most 100 mV of droop. When A rises late onto a discharged
+       inner node, the held node dips by more than 100 mV and fails that
+       bound, as section 5.3 of the Ipdex datasheet states.
      - The bench ``keeper`` (``benches/keeper.tcl``) and the row
        keeper_hold. In the run the worst droop over every dynamic node of
-       DRXOR2_CK and D4XOR2, at VBN 0 V and +0.4 V, was 6.95 mV.
+       DRXOR2_CK and D4XOR2, at VBN -0.25, 0 and +0.4 V, was 6.95 mV.
        ``tests/keeper.test`` compares the droop of DRXOR2_CK's DH with its
        keeper deleted against the leakage current times the time over the
        node's capacitance.
